@@ -1,0 +1,88 @@
+#------------------------------------------------------------------------------
+# Makefile    Build, test and sign-off of rivetcells
+#------------------------------------------------------------------------------
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+# Lets a schematic place another cell's symbol as NAME/NAME.sym
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
+
+#------------------------------------------------------------------------------
+# Sources and products
+#------------------------------------------------------------------------------
+
+LAYOUT_SCRIPTS := $(wildcard cells/*/layout.tcl)
+SCHEMATICS     := $(wildcard cells/*/*.sch)
+SYMBOLS        := $(wildcard cells/*/*.sym)
+LIBRARY        := $(shell find lib -type f 2>/dev/null)
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+LAYOUTS  := $(patsubst cells/%/layout.tcl,build/mag/%.mag,$(LAYOUT_SCRIPTS))
+NETLISTS := $(patsubst %.sch,build/netlist/%.spice,$(notdir $(SCHEMATICS)))
+
+# Two schematics of one name would write the same netlist
+ifneq ($(words $(NETLISTS)),$(words $(sort $(NETLISTS))))
+$(error two schematics under cells/ share a file name: $(sort $(SCHEMATICS)))
+endif
+
+vpath %.sch $(sort $(dir $(SCHEMATICS)))
+
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+.PHONY: all layouts netlists test signoff clean
+
+#------------------------------------------------------------------------------
+# Targets
+#------------------------------------------------------------------------------
+
+all: layouts netlists
+
+layouts: $(LAYOUTS)
+
+netlists: $(NETLISTS)
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
+
+#------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+# Magic exits with status 0 even when the script stops on an error, so the
+# old view is removed first and the log is searched for the parse error.
+build/mag/%.mag: cells/%/layout.tcl $(LIBRARY) $$(wildcard cells/$$*/sizes.*)
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "$(MAGIC) $<"
+	@$(MAGIC) $< </dev/null >build/mag/$*.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ] || grep -q '^Error parsing' build/mag/$*.log || [ ! -f $@ ]; then \
+	    tail -n 20 build/mag/$*.log; \
+	    echo "$<: failed, $@ not written (log in build/mag/$*.log)"; \
+	    rm -f $@; exit 1; \
+	fi
+
+#------------------------------------------------------------------------------
+# Netlists
+#------------------------------------------------------------------------------
+
+# Every schematic and symbol is a prerequisite because any cell can be a
+# subcircuit of another.
+build/netlist/%.spice: %.sch $(SCHEMATICS) $(SYMBOLS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $<

@@ -1,0 +1,339 @@
+# devices.tcl: device cells drawn by the kit's generators, strapped by the
+# library, and placed as subcells.
+#
+# A MOS unit is its own cell (one per size), drawn by sg13g2::sg13_lv_nmos_draw
+# or sg13_lv_pmos_draw with no vias, no ports and no guard ring, centred on
+# the origin.  The library then straps it:
+#   G  Metal1 strap over the top poly contacts of all fingers
+#   S  even diffusion columns run down on Metal1 to a source rail below
+#   D  odd diffusion columns get Via1 and a Metal2 rail across the middle
+# A dummy (-dummy 1) ties every column and the gate to one Metal1 rail, B.
+
+namespace eval rivetcells {}
+
+# name-safe number: 0.5 -> 0p5
+proc rivetcells::numtag {v} {
+    set s [string trimright [string trimright [format %.3f $v] 0] .]
+    return [string map {. p - m} $s]
+}
+
+# Column geometry of a MOS unit, pure Tcl (testable without Magic).
+# Returns a dict: p (finger pitch), cols (x of each diffusion column),
+# yg (gate contact centre), and the library's terminal rectangles.
+proc rivetcells::mos_geom0 {w l nf dummy srail} {
+    set p [expr {$l + 0.38}]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend cols [snap [expr {-$nf*$p/2.0 + $k*$p}]]
+    }
+    set hw [expr {$w/2.0}]
+    set x0 [lindex $cols 0]
+    set xn [lindex $cols end]
+    set yg [snap [expr {$hw + 0.22}]]
+    # gate strap: 0.21 high so that a Via1 fits with 0.01 of Metal1 around
+    set strap [r $x0 [expr {$hw+0.115}] $xn [expr {$hw+0.325}]]
+    # source rail
+    set ry1 [expr {-$hw - 0.15}]
+    set ry0 [expr {$ry1 - $srail}]
+    set rail [r [expr {$x0-0.13}] $ry0 [expr {$xn+0.13}] $ry1]
+    set g [dict create p [snap $p] cols $cols yg $yg strap $strap rail $rail]
+    # columns: M1 of the contacts
+    set colrects {}
+    foreach x $cols {
+        lappend colrects [r [expr {$x-0.13}] [expr {-$hw+0.07}] [expr {$x+0.13}] [expr {$hw-0.07}]]
+    }
+    dict set g colrects $colrects
+    if {$dummy} {
+        set lx0 [expr {$x0 - 0.53}]
+        set lx1 [expr {$xn + 0.53}]
+        dict set g strap [r $lx0 [expr {$hw+0.115}] $lx1 [expr {$hw+0.325}]]
+        dict set g rail [r $lx0 $ry0 $lx1 $ry1]
+        dict set g links [list \
+            [r $lx0 $ry0 [expr {$lx0+0.2}] [expr {$hw+0.325}]] \
+            [r [expr {$lx1-0.2}] $ry0 $lx1 [expr {$hw+0.325}]]]
+        return $g
+    }
+    # drain: odd columns, Via1 and a Metal2 rail
+    set dcols {}
+    for {set k 1} {$k <= $nf} {incr k 2} {lappend dcols [lindex $cols $k]}
+    set vy [expr {$hw - 0.12}]
+    set vias {}
+    foreach x $dcols {
+        lappend vias [r [expr {$x-0.1}] -$vy [expr {$x+0.1}] $vy]
+    }
+    set drail [r [expr {[lindex $dcols 0]-0.15}] -$vy [expr {[lindex $dcols end]+0.15}] $vy]
+    set drail [minarea $drail 0.15 x lo]
+    dict set g dvias $vias
+    dict set g drail $drail
+    # drop points: where a parent may put a via stack on each terminal
+    set xd [lindex $dcols 0]
+    foreach x $dcols {
+        if {abs($x) < abs($xd) - 1e-6} {set xd $x}
+    }
+    dict set g drops [dict create \
+        G [list [lindex [rcenter $strap] 0] $yg] \
+        S [list $x0 [lindex [rcenter $rail] 1]] \
+        D [list $xd 0.000]]
+    return $g
+}
+
+# The generator centres the bounding box of the device, which has the poly
+# contact on top only (0.37 um above the diffusion) and 0.18 um of poly
+# below: the diffusion centre lies mos_dy below the origin.
+proc rivetcells::mos_dy {} {
+    return -0.095
+}
+
+# geometry of mos_geom0 in cell coordinates (moved by mos_dy)
+proc rivetcells::mos_geom {w l nf dummy srail} {
+    set g [mos_geom0 $w $l $nf $dummy $srail]
+    set dy [mos_dy]
+    dict set g dy $dy
+    dict set g yg [snap [expr {[dict get $g yg] + $dy}]]
+    foreach k {strap rail drail} {
+        if {[dict exists $g $k]} {dict set g $k [rmove [dict get $g $k] 0 $dy]}
+    }
+    foreach k {colrects links dvias} {
+        if {[dict exists $g $k]} {
+            set l {}
+            foreach rc [dict get $g $k] {lappend l [rmove $rc 0 $dy]}
+            dict set g $k $l
+        }
+    }
+    if {[dict exists $g drops]} {
+        set d [dict create]
+        dict for {k pt} [dict get $g drops] {
+            dict set d $k [list [lindex $pt 0] [snap [expr {[lindex $pt 1] + $dy}]]]
+        }
+        dict set g drops $d
+    }
+    return $g
+}
+
+# Create (once) a MOS unit cell and return its description:
+#   cell, type, w, l, nf, dummy, bbox, terms (G S D, or B for a dummy),
+#   drops (preferred via points for G S D), cols, p
+# options: -w (per finger) -l -nf -dummy 0|1 -srail (source rail height)
+proc rivetcells::mos {type args} {
+    variable made
+    set o [dict merge {-w 1.0 -l 0.5 -nf 1 -dummy 0 -srail 0.26} $args]
+    set w [dict get $o -w]; set l [dict get $o -l]; set nf [dict get $o -nf]
+    set dummy [dict get $o -dummy]; set srail [dict get $o -srail]
+    if {$type ni {n p}} {error "rivetcells::mos: type is n or p"}
+    if {$w < 0.5} {error "rivetcells::mos: w must be at least 0.5 um (drain vias)"}
+    if {$l < 0.13} {error "rivetcells::mos: l must be at least 0.13 um"}
+    if {abs($w/0.01 - round($w/0.01)) > 1e-6 || abs($l/0.01 - round($l/0.01)) > 1e-6} {
+        error "rivetcells::mos: w and l must be multiples of 10 nm"
+    }
+    set cell "rc_${type}mos_w[numtag $w]_l[numtag $l]_nf$nf"
+    if {$dummy} {append cell _dum}
+    if {$srail != 0.26} {append cell _s[numtag $srail]}
+
+    set g [mos_geom $w $l $nf $dummy $srail]
+    if {![dict exists $made $cell]} {
+        set parent [cellname list window]
+        newcell $cell
+        set p [sg13g2::sg13_lv_${type}mos_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf $nf
+        dict set p m 1
+        dict set p guard 0
+        dict set p viasrc 0
+        dict set p viadrn 0
+        dict set p viagate 0
+        dict set p topc 1
+        dict set p botc 0
+        dict set p conn_gates [expr {$nf > 1}]
+        dict set p doports 0
+        box values 0um 0um 0um 0um
+        sg13g2::sg13_lv_${type}mos_draw $p
+        select top cell
+        set top [lindex [box values] 3]
+        set want [expr {$w/2.0 + 0.37 + [mos_dy]}]
+        if {abs($top - $want) > 0.003} {
+            error "rivetcells::mos: generator drew the device $top high, expected $want"
+        }
+        # straps
+        paint m1 [dict get $g strap]
+        paint m1 [dict get $g rail]
+        set k 0
+        set hw [expr {$w/2.0}]
+        foreach x [dict get $g cols] {
+            if {$dummy || $k % 2 == 0} {
+                paint m1 [r [expr {$x-0.13}] [lindex [dict get $g rail] 1] [expr {$x+0.13}] [dict get $g dy]]
+            }
+            incr k
+        }
+        if {$dummy} {
+            foreach lk [dict get $g links] {paint m1 $lk}
+        } else {
+            paint m2 [dict get $g drail]
+            foreach v [dict get $g dvias] {paint via1 $v}
+        }
+        select top cell
+        set bb [r {*}[box values]]
+        savecell $cell
+        if {$parent ne "" && $parent ne $cell} {load $parent -silent}
+        dict set made $cell [dict create bbox $bb]
+    }
+    set info [dict create cell $cell type $type w $w l $l nf $nf dummy $dummy \
+        bbox [dict get $made $cell bbox] p [dict get $g p] cols [dict get $g cols]]
+    if {$dummy} {
+        dict set info terms [dict create B [list [list m1 {*}[dict get $g rail]]] \
+                                         G [list [list m1 {*}[dict get $g strap]]]]
+        dict set info drops [dict create]
+    } else {
+        dict set info terms [dict create \
+            G [list [list m1 {*}[dict get $g strap]]] \
+            S [list [list m1 {*}[dict get $g rail]]] \
+            D [list [list m2 {*}[dict get $g drail]]]]
+        dict set info drops [dict get $g drops]
+    }
+    return $info
+}
+
+# Place a device cell (as returned by mos, mimcap, rppd) with its origin at
+# x y in the edit cell.  Returns the description moved: bbox, terms, drops.
+proc rivetcells::place {dev x y {inst ""}} {
+    set x [snap $x]; set y [snap $y]
+    box values 0um 0um 0um 0um
+    set c [dict get $dev cell]
+    getcell $c child 0 0 parent $x $y
+    if {$inst ne ""} {catch {identify $inst}}
+    select clear
+    set out $dev
+    dict set out x $x
+    dict set out y $y
+    dict set out bbox [rmove [dict get $dev bbox] $x $y]
+    dict set out terms [tmove [dict get $dev terms] $x $y]
+    set dr [dict create]
+    dict for {k pt} [dict get $dev drops] {
+        lassign $pt px py
+        dict set dr $k [list [snap [expr {$px+$x}]] [snap [expr {$py+$y}]]]
+    }
+    dict set out drops $dr
+    if {[dict exists $dev cols]} {
+        set cl {}
+        foreach cx [dict get $dev cols] {lappend cl [snap [expr {$cx+$x}]]}
+        dict set out cols $cl
+    }
+    return $out
+}
+
+# bounding box (um) of `layer` inside rect of the edit cell, or "" if none
+proc rivetcells::layer_bbox {layer rect} {
+    setbox $rect
+    select clear
+    select area $layer
+    set bb ""
+    if {![catch {select bbox} b] && [llength $b] == 4} {
+        lassign $b x0 y0 x1 y1
+        if {$x1 > $x0 && $y1 > $y0} {set bb [r {*}$b]}
+    }
+    select clear
+    return $bb
+}
+
+# start a device cell: returns the parent to come back to, or "" if the
+# cell was already made in this run
+proc rivetcells::devcell_begin {cell} {
+    variable made
+    if {[dict exists $made $cell]} {return ""}
+    set parent [cellname list window]
+    newcell $cell
+    box values 0um 0um 0um 0um
+    return [list $parent]
+}
+
+proc rivetcells::devcell_end {cell parent info} {
+    variable made
+    select top cell
+    dict set info bbox [r {*}[box values]]
+    savecell $cell
+    set parent [lindex $parent 0]
+    if {$parent ne "" && $parent ne $cell} {load $parent -silent}
+    dict set made $cell $info
+}
+
+# MIM capacitor (cap_cmim, drawn by sg13g2::cap_cmim_draw, never with a
+# guard ring: that would make it a cap_rfcmim).  -w -l in um (plate).
+# terms: T top plate (TopMetal1, m6), B bottom plate (Metal5).
+# C is about 1.5 fF/um2 * w * l (+ perimeter).
+proc rivetcells::mimcap {args} {
+    variable made
+    set o [opts mimcap {-w 10.0 -l 10.0} $args]
+    set w [dict get $o -w]; set l [dict get $o -l]
+    set cell "rc_cmim_w[numtag $w]_l[numtag $l]"
+    set parent [devcell_begin $cell]
+    if {$parent ne ""} {
+        set p [sg13g2::cap_cmim_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p doports 0
+        sg13g2::cap_cmim_draw $p
+        set all [rgrow [r [expr {-$w}] [expr {-$l}] $w $l] 5]
+        set bot [layer_bbox m5 $all]
+        set top [layer_bbox mimcc $all]
+        devcell_end $cell $parent [dict create \
+            terms [dict create T [list [list m6 {*}$top]] B [list [list m5 {*}$bot]]]]
+    }
+    set info [dict get $made $cell]
+    return [dict create cell $cell type cmim w $w l $l bbox [dict get $info bbox] \
+                terms [dict get $info terms] drops [dict create]]
+}
+
+# p+ poly resistor (rppd, sg13g2::rppd_draw with bar 0, no guard ring, no
+# vias), vertical body of -w by -l um, about 260 ohm/sq.
+# terms: P (top end) and N (bottom end), Metal1 over the end contacts.
+proc rivetcells::rppd {args} {
+    variable made
+    variable outdir
+    variable libdir
+    set o [opts rppd {-w 1.0 -l 4.0} $args]
+    set w [dict get $o -w]; set l [dict get $o -l]
+    set cell "rc_rppd_w[numtag $w]_l[numtag $l]"
+    if {![dict exists $made $cell]} {
+        # 1. the kit's generator into a scratch cell
+        set raw ${cell}_raw
+        set parent [devcell_begin $raw]
+        set p [sg13g2::rppd_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p bar 0
+        dict set p guard 0
+        dict set p vias 0
+        dict set p doports 0
+        sg13g2::rppd_draw $p
+        set big [expr {$w + $l + 5}]
+        set poly [layer_bbox poly [r -$big -$big $big $big]]
+        set tp [layer_bbox m1 [r -$big 0 $big $big]]
+        set bt [layer_bbox m1 [r -$big -$big $big 0]]
+        select top cell
+        set rawgds [file join $outdir $raw.gds]
+        gds write $rawgds
+        # 2. Magic's GDS has no EXTBlock (111/0), without which the deck sees
+        #    no resistor: add it over the poly grown by 0.18 um
+        set gds [file join $outdir $cell.gds]
+        lassign [rgrow $poly 0.18] ex0 ey0 ex1 ey1
+        exec python3 [file join $libdir gds_mark.py] $rawgds $gds $cell \
+            111/0:$ex0,$ey0,$ex1,$ey1
+        file delete $rawgds
+        # 3. read it back read-only: Magic then writes that GDS as it is
+        load [lindex $parent 0] -silent
+        gds readonly true
+        gds read $gds
+        gds readonly false
+        load $cell -silent
+        cellname filepath $cell $outdir
+        select top cell
+        set bb [r {*}[box values]]
+        save
+        load [lindex $parent 0] -silent
+        dict set made $cell [dict create bbox $bb \
+            terms [dict create P [list [list m1 {*}$tp]] N [list [list m1 {*}$bt]]]]
+    }
+    set info [dict get $made $cell]
+    return [dict create cell $cell type rppd w $w l $l bbox [dict get $info bbox] \
+                terms [dict get $info terms] drops [dict create]]
+}

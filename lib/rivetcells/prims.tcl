@@ -1,0 +1,171 @@
+# prims.tcl: primitives drawn into the edit cell.  Each returns a dict with
+# bbox (um) and terms (net -> list of terminals) for a parent to route to.
+
+namespace eval rivetcells {}
+
+# option parsing: defaults dict, args list; unknown options are an error
+proc rivetcells::opts {proc defaults arglist} {
+    foreach {k v} $arglist {
+        if {![dict exists $defaults $k]} {
+            error "rivetcells::$proc: unknown option $k (known: [dict keys $defaults])"
+        }
+    }
+    return [dict merge $defaults $arglist]
+}
+
+# ---------------------------------------------------------------- rings
+
+# centre line of a guard ring of tap width 0.3 um around `inner`, leaving
+# `margin` between inner and the ring's diffusion
+proc rivetcells::ring_centre {inner margin} {
+    return [rgrow $inner [expr {$margin + 0.15}]]
+}
+
+# the four Metal1 sides of a kit guard ring on centre line c (0.16 wide)
+proc rivetcells::ring_sides {c} {
+    lassign $c x0 y0 x1 y1
+    set h 0.08
+    return [list \
+        [list m1 {*}[r [expr {$x0-$h}] [expr {$y0-$h}] [expr {$x1+$h}] [expr {$y0+$h}]]] \
+        [list m1 {*}[r [expr {$x0-$h}] [expr {$y1-$h}] [expr {$x1+$h}] [expr {$y1+$h}]]] \
+        [list m1 {*}[r [expr {$x0-$h}] [expr {$y0-$h}] [expr {$x0+$h}] [expr {$y1+$h}]]] \
+        [list m1 {*}[r [expr {$x1-$h}] [expr {$y0-$h}] [expr {$x1+$h}] [expr {$y1+$h}]]]]
+}
+
+# Substrate guard ring: p+ tap ring with a closed Metal1 loop around the
+# rectangle `inner`.  Drawn by the kit's sg13g2::subconn_guard_draw.
+# Returns bbox (outer edge of the tap), centre, terms {net {bottom top left right}}.
+proc rivetcells::psub_ring {inner {net B} {margin 0.5}} {
+    set c [ring_centre $inner $margin]
+    setbox $c
+    sg13g2::subconn_guard_draw
+    return [dict create bbox [rgrow $c 0.15] centre $c \
+                terms [dict create $net [ring_sides $c]]]
+}
+
+# N-well guard ring: n+ tap ring with a closed Metal1 loop, and n-well over
+# the ring and all it encloses (kit's sg13g2::nwell_draw: 0.39 um beyond
+# the centre line, 0.24 um beyond the tap).
+proc rivetcells::nwell_ring {inner {net B} {margin 0.6}} {
+    set c [ring_centre $inner $margin]
+    setbox $c
+    sg13g2::nwell_draw
+    return [dict create bbox [rgrow $c 0.39] centre $c \
+                terms [dict create $net [ring_sides $c]]]
+}
+
+# Tie Metal1 rails (terminals) to the left or right side of a ring by
+# horizontal Metal1 wires at each rail's height.
+proc rivetcells::tie_to_ring {rails ring} {
+    lassign [dict get $ring centre] cx0 cy0 cx1 cy1
+    set out {}
+    foreach t $rails {
+        lassign [trect $t] x0 y0 x1 y1
+        set xm [expr {($x0+$x1)/2.0}]
+        set xr [expr {($xm - $cx0 < $cx1 - $xm) ? $cx0 : $cx1}]
+        lappend out [paint m1 [r [expr {min($x0,$xr)}] $y0 [expr {max($x1,$xr)}] $y1]]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- pair
+
+# Common-centroid differential pair: one row of units, dummies at both ends.
+#   -type n|p  -w (per finger) -l -nf (fingers per unit)
+#   -pattern {A B B A}: unit order (common centroid)   -dnf: dummy fingers
+#   -x0 -y0: lower left of the row's first unit's abutment box, origin line
+#   -gap: between units   -pitch: bus pitch
+# Sources are joined on the Metal1 rail (S); gates go up on Metal3 to Metal2
+# buses GA, GB above the row; drains go down to buses DA, DB below it.
+# B lists the dummies' Metal1 rails (gate, source and drain tied): tie
+# them to the bulk (tie_to_ring).
+proc rivetcells::diffpair {args} {
+    set o [opts diffpair {-type p -w 2.0 -l 0.5 -nf 2 -pattern {A B B A} -dnf 1
+                          -x0 0 -y0 0 -gap 0.4 -pitch 0.5} $args]
+    dict with o {}
+    set dev [mos ${-type} -w ${-w} -l ${-l} -nf ${-nf}]
+    set dum [mos ${-type} -w ${-w} -l ${-l} -nf ${-dnf} -dummy 1]
+    set units [dict create A $dev B $dev X $dum]
+    set row [row $units [list X {*}${-pattern} X] ${-x0} ${-y0} ${-gap}]
+    set ua [row_units $row A]
+    set ub [row_units $row B]
+    set ux [row_units $row X]
+    lassign [dict get $row bbox] bx0 by0 bx1 by1
+    set terms [dict create]
+    dict set terms S [list [tjoin [unit_terms [concat $ua $ub] S]]]
+    set y [expr {$by1 + ${-pitch} - 0.05}]
+    set terms [tmerge $terms [bus GA $y [unit_drops $ua G]]]
+    set y [expr {$y + ${-pitch}}]
+    set terms [tmerge $terms [bus GB $y [unit_drops $ub G]]]
+    set ytop [expr {$y + 0.1}]
+    set y [expr {$by0 - ${-pitch} + 0.05}]
+    set terms [tmerge $terms [bus DA $y [unit_drops $ua D]]]
+    set y [expr {$y - ${-pitch}}]
+    set terms [tmerge $terms [bus DB $y [unit_drops $ub D]]]
+    set ybot [expr {$y - 0.1}]
+    dict set terms B [unit_terms $ux B]
+    set bbox [runion [dict get $row bbox] [r $bx0 $ybot $bx1 $ytop]]
+    set bbox [runion $bbox [tbbox $terms]]
+    return [dict create bbox $bbox terms $terms row $row]
+}
+
+# ---------------------------------------------------------------- mirror
+
+# Cascode current mirror, two matched rows with dummies:
+#   bottom row: A (input) and B (output) devices, sources on S, gates G1
+#   top row:    C (input cascode) over A, D (output cascode) over B, gates G2
+# Nets: XA = drain A = source C, XB = drain B = source D (Metal2 buses in
+# the channel between the rows), IN = drain C, OUT = drain D (buses above).
+# -diode 1 ties G1 to IN (low-voltage cascode mirror); -diode 0 leaves G1
+# for a bias (e.g. a folded-cascode load biased from a CMFB).
+# Options as diffpair; -wc -lc -nfc size the cascodes (default: same).
+proc rivetcells::cascode_mirror {args} {
+    set o [opts cascode_mirror {-type n -w 1.0 -l 1.0 -nf 2 -wc "" -lc "" -nfc ""
+        -pattern {A B B A} -dnf 1 -diode 1 -x0 0 -y0 0 -gap 0.4 -pitch 0.5} $args]
+    dict with o {}
+    if {${-wc} eq ""} {set -wc ${-w}}
+    if {${-lc} eq ""} {set -lc ${-l}}
+    if {${-nfc} eq ""} {set -nfc ${-nf}}
+    set devb [mos ${-type} -w ${-w} -l ${-l} -nf ${-nf}]
+    set dumb [mos ${-type} -w ${-w} -l ${-l} -nf ${-dnf} -dummy 1]
+    set devt [mos ${-type} -w ${-wc} -l ${-lc} -nf ${-nfc}]
+    set dumt [mos ${-type} -w ${-wc} -l ${-lc} -nf ${-dnf} -dummy 1]
+    set pat [list X {*}${-pattern} X]
+    set rowb [row [dict create A $devb B $devb X $dumb] $pat ${-x0} ${-y0} ${-gap}]
+    set ua [row_units $rowb A]
+    set ub [row_units $rowb B]
+    set terms [dict create]
+    dict set terms S [list [tjoin [unit_terms [concat $ua $ub] S]]]
+    dict set terms G1 [list [tjoin [unit_terms [concat $ua $ub] G]]]
+    lassign [dict get $rowb bbox] bx0 by0 bx1 by1
+    # channel buses
+    set yxa [expr {$by1 + ${-pitch} - 0.05}]
+    set yxb [expr {$yxa + ${-pitch}}]
+    # top row: its lowest shape pitch above the last channel bus
+    set tpat [string map {A C B D} ${-pattern}]
+    set yt [expr {$yxb + ${-pitch} - [lindex [dict get $devt bbox] 1]}]
+    set dx [expr {[abut_hx $dumb] - [abut_hx $dumt]}]
+    set rowt [row [dict create C $devt D $devt X $dumt] [list X {*}$tpat X] \
+                  [expr {${-x0} + $dx}] $yt ${-gap}]
+    set uc [row_units $rowt C]
+    set ud [row_units $rowt D]
+    dict set terms G2 [list [tjoin [unit_terms [concat $uc $ud] G]]]
+    set terms [tmerge $terms [bus XA $yxa [concat [unit_drops $ua D] [unit_drops $uc S]]]]
+    set terms [tmerge $terms [bus XB $yxb [concat [unit_drops $ub D] [unit_drops $ud S]]]]
+    lassign [dict get $rowt bbox] tx0 ty0 tx1 ty1
+    set yin [expr {$ty1 + ${-pitch} - 0.05}]
+    set yout [expr {$yin + ${-pitch}}]
+    set inpts [unit_drops $uc D]
+    if {${-diode}} {
+        # G1 up to IN on Metal3 at the first A unit's last (source) column
+        set a1 [lindex $ua 0]
+        set xg [lindex [dict get $a1 cols] end]
+        lappend inpts [list $xg [lindex [dict get $a1 drops G] 1] m1]
+    }
+    set terms [tmerge $terms [bus IN $yin $inpts]]
+    set terms [tmerge $terms [bus OUT $yout [unit_drops $ud D]]]
+    dict set terms B [concat [unit_terms [row_units $rowb X] B] [unit_terms [row_units $rowt X] B]]
+    set bbox [runion [dict get $rowb bbox] [dict get $rowt bbox]]
+    set bbox [runion $bbox [tbbox $terms]]
+    return [dict create bbox $bbox terms $terms rows [list $rowb $rowt]]
+}

@@ -1,0 +1,177 @@
+# route.tcl: wires, via stacks, buses and rows.
+
+namespace eval rivetcells {}
+
+# pad of one metal around a 0.2 um via area centred on x y.
+#   dir h: 0.05 end caps left and right (the pad runs along x); v: along y
+#   grow: extra all round (Metal1 needs 0.01 around Via1, the area border
+#   gives 0.005)
+#   minarea: grow along dir until the pad alone meets the area rule
+proc rivetcells::via_pad {x y dir grow {minarea 0}} {
+    set hx 0.1; set hy 0.1
+    if {$dir eq "h"} {set hx 0.145} else {set hy 0.145}
+    set rc [r [expr {$x-$hx-$grow}] [expr {$y-$hy-$grow}] \
+              [expr {$x+$hx+$grow}] [expr {$y+$hy+$grow}]]
+    if {$minarea > 0} {
+        set rc [minarea $rc $minarea [expr {$dir eq "h" ? "x" : "y"}]]
+    }
+    return $rc
+}
+
+# Via stack at x y from metal `from` to metal `to` (m1..m5), one 0.19 um cut
+# per level.  botdir/topdir: direction of the end caps on the end metals
+# (the wires they land on); middle metals get a pad that meets the area
+# rule along middir.  Returns the list of painted terminals.
+proc rivetcells::via {x y from to {botdir h} {topdir v} {middir h}} {
+    set a [mindex $from]; set b [mindex $to]
+    if {$a > $b} {lassign [list $a $b $botdir $topdir] b a topdir botdir}
+    if {$a == $b} {return {}}
+    set x [snap $x]; set y [snap $y]
+    set out {}
+    for {set m $a} {$m <= $b} {incr m} {
+        set grow [expr {$m == 1 ? 0.005 : 0.0}]
+        if {$m == $a} {
+            set rc [via_pad $x $y $botdir $grow]
+        } elseif {$m == $b} {
+            set rc [via_pad $x $y $topdir $grow]
+        } else {
+            set rc [via_pad $x $y $middir $grow 0.15]
+        }
+        lappend out [paint m$m $rc]
+    }
+    set cut [r [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]]
+    for {set m $a} {$m < $b} {incr m} {
+        paint via$m $cut
+    }
+    return $out
+}
+
+# straight wire between two points (same x or same y), centre line, width
+# w (default the layer's minimum), ends extended by ext (default: far enough
+# to cap a via centred on the end point).  Returns the terminal.
+proc rivetcells::wire {layer x0 y0 x1 y1 {w ""} {ext ""}} {
+    if {$w eq ""} {set w [expr {$layer eq "m1" ? 0.16 : 0.2}]}
+    if {$ext eq ""} {set ext [expr {$layer eq "m1" ? 0.15 : 0.145}]}
+    set hw [expr {$w/2.0}]
+    if {abs($y0-$y1) < 1e-6} {
+        set rc [r [expr {min($x0,$x1)-$ext}] [expr {$y0-$hw}] [expr {max($x0,$x1)+$ext}] [expr {$y0+$hw}]]
+    } elseif {abs($x0-$x1) < 1e-6} {
+        set rc [r [expr {$x0-$hw}] [expr {min($y0,$y1)-$ext}] [expr {$x0+$hw}] [expr {max($y0,$y1)+$ext}]]
+    } else {
+        error "rivetcells::wire: not Manhattan ($x0,$y0)-($x1,$y1)"
+    }
+    return [paint $layer $rc]
+}
+
+# Manhattan path through points {x y x y ...}
+proc rivetcells::path {layer pts {w ""}} {
+    set out {}
+    foreach {x0 y0} [lrange $pts 0 end-2] {x1 y1} [lrange $pts 2 end] {
+        if {$x1 eq ""} break
+        lappend out [wire $layer $x0 $y0 $x1 $y1 $w]
+    }
+    return $out
+}
+
+# A drop: from point x y on metal `from`, via up to vlayer, vertical wire on
+# vlayer to y1, via down (or up) to metal `to`.
+proc rivetcells::drop {x y from y1 to {vlayer m3}} {
+    set out {}
+    if {$from ne $vlayer} {lappend out {*}[via $x $y $from $vlayer]}
+    lappend out [wire $vlayer $x $y $x $y1]
+    if {$to ne $vlayer} {lappend out {*}[via $x $y1 $to $vlayer]}
+    return $out
+}
+
+# Horizontal bus at y on layer (Metal2 by default) for net, and a vertical
+# drop on vlayer from each point {x y layer} to it.  Returns {net {terminal}}.
+proc rivetcells::bus {net y points {layer m2} {w 0.2} {vlayer m3}} {
+    set xs {}
+    foreach pt $points {lappend xs [lindex $pt 0]}
+    set xs [lsort -real $xs]
+    set t [wire $layer [lindex $xs 0] $y [lindex $xs end] $y $w]
+    foreach pt $points {
+        lassign $pt x py pl
+        drop $x $py $pl $y $layer $vlayer
+    }
+    return [dict create $net [list $t]]
+}
+
+# Join collinear terminals (same layer, overlapping in y or x) with one
+# rectangle spanning them.  Returns the terminal.
+proc rivetcells::tjoin {terms} {
+    set bb ""
+    set layer [lindex $terms 0 0]
+    foreach t $terms {set bb [runion $bb [trect $t]]}
+    # keep the height of the first terminal (collinear rails)
+    lassign [trect [lindex $terms 0]] x0 y0 x1 y1
+    lassign $bb bx0 by0 bx1 by1
+    if {abs(($y1-$y0) - ($by1-$by0)) < 1e-6} {
+        return [paint $layer $bb]
+    }
+    if {abs(($x1-$x0) - ($bx1-$bx0)) < 1e-6} {
+        return [paint $layer $bb]
+    }
+    error "rivetcells::tjoin: terminals are not collinear"
+}
+
+# x extent used to abut a MOS unit in a row (diffusion, and a dummy's links)
+proc rivetcells::abut_hx {dev} {
+    set nf [dict get $dev nf]
+    set p [dict get $dev p]
+    set hx [expr {$nf*$p/2.0 + 0.15}]
+    if {[dict get $dev dummy]} {set hx [expr {$nf*$p/2.0 + 0.53}]}
+    return $hx
+}
+
+# Place a row of devices.  units: dict key -> device (from mos); pattern:
+# list of keys, left to right.  Origins on y; the row starts at x0 with
+# `gap` between the diffusion (or dummy link) edges.  Returns a dict:
+#   units: list of placed devices (each with key and index)
+#   bbox, and by key: list of indices
+proc rivetcells::row {units pattern x0 y {gap 0.4}} {
+    set x $x0
+    set placed {}
+    set bb ""
+    set i 0
+    foreach k $pattern {
+        set dev [dict get $units $k]
+        set hx [abut_hx $dev]
+        set cx [expr {$x + $hx}]
+        set pd [place $dev $cx $y]
+        dict set pd key $k
+        dict set pd index $i
+        lappend placed $pd
+        set bb [runion $bb [dict get $pd bbox]]
+        set x [expr {$cx + $hx + $gap}]
+        incr i
+    }
+    return [dict create units $placed bbox $bb]
+}
+
+# the placed units of a row with a given key (or keys)
+proc rivetcells::row_units {row keys} {
+    set out {}
+    foreach u [dict get $row units] {
+        if {[dict get $u key] in $keys} {lappend out $u}
+    }
+    return $out
+}
+
+# terminals named term (G S D B) of the given units
+proc rivetcells::unit_terms {units term} {
+    set out {}
+    foreach u $units {lappend out {*}[dict get $u terms $term]}
+    return $out
+}
+
+# drop points {x y layer} of the given units for term
+proc rivetcells::unit_drops {units term {dx 0}} {
+    set out {}
+    foreach u $units {
+        lassign [dict get $u drops $term] x y
+        set layer [lindex [dict get $u terms $term] 0 0]
+        lappend out [list [snap [expr {$x+$dx}]] $y $layer]
+    }
+    return $out
+}

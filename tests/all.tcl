@@ -1,0 +1,177 @@
+#------------------------------------------------------------------------------
+# all.tcl    Project test runner
+#------------------------------------------------------------------------------
+
+set folder [file dirname [file normalize [info script]]]
+if {$argc > 1} {
+    puts stderr "usage: tclsh all.tcl ?folder?"
+    exit 2
+}
+if {$argc == 1} {
+    set folder [file normalize [lindex $argv 0]]
+}
+
+# A test file that hangs is stopped and counted as failed
+set time_limit 900
+
+set totals [dict create passed 0 failed 0 skipped 0]
+
+#------------------------------------------------------------------------------
+# Child processes
+#------------------------------------------------------------------------------
+
+proc run_child {command} {
+    set status 0
+    if {[catch {exec timeout $::time_limit {*}$command 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $output "" output
+        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+            set status [lindex $code 2]
+        } else {
+            set status start
+            set output [dict get $options -errorinfo]
+        }
+    }
+    return [list $status $output]
+}
+
+proc problem {status} {
+    switch -glob -- $status {
+        0       { return "" }
+        124     { return "timed out after $::time_limit s" }
+        SIG*    { return "killed by $status" }
+        start   { return "could not be started" }
+        default { return "exited with status $status" }
+    }
+}
+
+#------------------------------------------------------------------------------
+# tcltest files
+#------------------------------------------------------------------------------
+
+# Every file runs in its own tclsh. A file that stops before cleanupTests
+# prints no summary and counts as one failure, never as zero tests.
+proc run_tcltest {file} {
+    lassign [run_child [list [info nameofexecutable] $file]] status output
+    set result [dict create passed 0 failed 0 skipped 0 note "" output $output]
+
+    set summaries [regexp -all -inline \
+        {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
+    set total 0
+    foreach {line count passed skipped failed} $summaries {
+        incr total $count
+        dict incr result passed $passed
+        dict incr result skipped $skipped
+        dict incr result failed $failed
+    }
+
+    if {$status != 0 && [dict get $result failed] == 0} {
+        dict incr result failed
+        dict set result note [problem $status]
+    } elseif {[llength $summaries] == 0} {
+        dict incr result failed
+        dict set result note "no tcltest summary"
+    } elseif {$total == 0} {
+        dict incr result failed
+        dict set result note "no test ran"
+    }
+    return $result
+}
+
+#------------------------------------------------------------------------------
+# Python unittest files
+#------------------------------------------------------------------------------
+
+proc run_unittest {file} {
+    set top [file dirname $file]
+    set command [list env PYTHONDONTWRITEBYTECODE=1 python3 -m unittest discover \
+        -s $top -t $top -p [file tail $file]]
+    lassign [run_child $command] status output
+    set result [dict create passed 0 failed 0 skipped 0 note "" output $output]
+
+    if {![regexp {Ran (\d+) tests? in} $output -> ran]} {
+        dict incr result failed
+        dict set result note "no unittest summary, [problem $status]"
+        return $result
+    }
+
+    set counts [dict create failures 0 errors 0 skipped 0 {expected failures} 0 {unexpected successes} 0]
+    if {[regexp {\n(?:OK|FAILED) \(([^)]*)\)} $output -> listed]} {
+        foreach item [split $listed ,] {
+            if {![regexp {^\s*([a-z ]+)=(\d+)\s*$} $item -> name value]} {
+                dict incr result failed
+                dict set result note "unreadable unittest summary"
+                return $result
+            }
+            dict set counts $name $value
+        }
+    }
+
+    set failed [expr {[dict get $counts failures] + [dict get $counts errors] \
+        + [dict get $counts {unexpected successes}]}]
+    set skipped [dict get $counts skipped]
+    dict set result failed $failed
+    dict set result skipped $skipped
+    dict set result passed [expr {$ran - $failed - $skipped}]
+
+    if {$ran == 0} {
+        dict incr result failed
+        dict set result note "no test ran"
+    } elseif {$status != 0 && $failed == 0} {
+        dict incr result failed
+        dict set result note [problem $status]
+    }
+    return $result
+}
+
+#------------------------------------------------------------------------------
+# Run every file
+#------------------------------------------------------------------------------
+
+set files {}
+if {[file isdirectory $folder]} {
+    set files [concat \
+        [lsort [glob -nocomplain -type f -directory $folder *.test]] \
+        [lsort [glob -nocomplain -type f -directory $folder *_test.py]]]
+}
+
+foreach file $files {
+    if {[string match *.test $file]} {
+        set result [run_tcltest $file]
+    } else {
+        set result [run_unittest $file]
+    }
+
+    if {[dict get $result failed] > 0} {
+        puts [string trimright [dict get $result output]]
+    }
+    set line [format "%-28s %4d passed %4d failed %4d skipped" [file tail $file] \
+        [dict get $result passed] [dict get $result failed] [dict get $result skipped]]
+    if {[dict get $result note] ne ""} {
+        append line "   ([dict get $result note])"
+    }
+    puts $line
+
+    foreach key {passed failed skipped} {
+        dict incr totals $key [dict get $result $key]
+    }
+}
+
+#------------------------------------------------------------------------------
+# Totals
+#------------------------------------------------------------------------------
+
+if {![file isdirectory $folder]} {
+    puts "no folder $folder"
+} elseif {[llength $files] == 0} {
+    puts "no test file in $folder"
+}
+set closing "[dict get $totals passed] passed, [dict get $totals failed] failed"
+if {[dict get $totals skipped] > 0} {
+    append closing ", [dict get $totals skipped] skipped"
+}
+puts $closing
+
+exit [expr {[llength $files] == 0 || [dict get $totals failed] > 0}]

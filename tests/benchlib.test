@@ -1,0 +1,177 @@
+#------------------------------------------------------------------------------
+# benchlib.test    Bench library: loop break, Tian, loop figures
+#------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches benchlib.tcl]
+set mirror [benchlib::readfile [file join $here cases benchlib mirror.spice]]
+
+#------------------------------------------------------------------------------
+# Loop break
+#------------------------------------------------------------------------------
+
+test break-loads {the load gates move, the cascoded diode stays} -body {
+    set edit [benchlib::break_gate_net $mirror ota vbnl vbnl_load]
+    lsort [dict get $edit moved]
+} -result {XNLN XNLP}
+
+test break-ports {the two probe nets become the last ports} -body {
+    set edit [benchlib::break_gate_net $mirror ota vbnl vbnl_load]
+    regexp -line -inline {^\.subckt.*} [dict get $edit text]
+} -result {{.subckt ota vdd vss o1p o1n vbnl vbnl_load}}
+
+test break-continuation {a card split over two lines is edited whole} -body {
+    set edit [benchlib::break_gate_net $mirror ota vbnl vbnl_load]
+    regexp -line -inline {^XNLP .*} [dict get $edit text]
+} -result {{XNLP sp vbnl_load vss vss sg13_lv_nmos w=16u l=2u ng=4 m=1}}
+
+test break-missing-net {a net that drives no channel fails} -body {
+    benchlib::break_gate_net $mirror ota nonet nonet_load
+} -returnCodes error -match glob -result {*drives no channel*}
+
+test break-missing-cell {a cell that is not there fails} -body {
+    benchlib::break_gate_net $mirror integrator vbnl vbnl_load
+} -returnCodes error -match glob -result {*no subcircuit integrator*}
+
+test break-no-load {a mirror with nothing to break fails} -body {
+    set text [join [lsearch -all -inline -not -regexp [split $mirror \n] {^(XNL|\+)}] \n]
+    benchlib::break_gate_net $text ota vbnl vbnl_load
+} -returnCodes error -match glob -result {*outside the mirror input*}
+
+test break-garbled {a MOS card with too few terminals fails} -body {
+    benchlib::break_gate_net [string map {"XMD  cmx vbnl vss vss" "XMD  cmx vbnl vss"} $mirror] ota vbnl vbnl_load
+} -returnCodes error -match glob -result {*terminals*}
+
+test break-unended {a subcircuit without .ends fails} -body {
+    benchlib::subckt [string map {.ends ""} $mirror] ota
+} -returnCodes error -match glob -result {*no .ends*}
+
+#------------------------------------------------------------------------------
+# Tian combination
+#------------------------------------------------------------------------------
+
+# A driver of gain a and output impedance zl into an input of impedance zr
+# gives tv = a + zl/zr and ti = (1 + a) zr/zl; the true return ratio is
+# a zr/(zr + zl).
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance*max(1.0, abs($b))}
+}
+
+test tian-loaded {Tian recovers the loaded return ratio} -body {
+    set a 100.0
+    set alpha 0.25
+    lassign [benchlib::tian [list [expr {$a + $alpha}] 0] [list [expr {(1 + $a)/$alpha}] 0]] re im
+    list [near $re [expr {$a/(1 + $alpha)}]] [near $im 0.0]
+} -result {1 1}
+
+test tian-current-sense {a current ratio of the wrong sense misses} -body {
+    set a 100.0
+    set alpha 0.25
+    lassign [benchlib::tian [list [expr {$a + $alpha}] 0] [list [expr {-(1 + $a)/$alpha}] 0]] re
+    near $re [expr {$a/(1 + $alpha)}] 1e-2
+} -result 0
+
+#------------------------------------------------------------------------------
+# Loop figures
+#------------------------------------------------------------------------------
+
+# Two real poles: T = a0/((1 + jf/f1)(1 + jf/f2))
+proc two_pole {a0 f1 f2 {sign 1}} {
+    set rows {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set f [expr {100.0*pow(10.0, $k/40.0)}]
+        set x1 [expr {$f/$f1}]
+        set x2 [expr {$f/$f2}]
+        set dre [expr {1.0 - $x1*$x2}]
+        set dim [expr {$x1 + $x2}]
+        set den [expr {$dre*$dre + $dim*$dim}]
+        lappend rows [list $f [expr {$sign*$a0*$dre/$den}] [expr {-$sign*$a0*$dim/$den}]]
+    }
+    return $rows
+}
+
+# Hand calculation: |T| = 1 where (1 + x1^2)(1 + x2^2) = a0^2
+proc two_pole_ugf {a0 f1 f2} {
+    set low 1e3
+    set high 1e11
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {sqrt($low*$high)}]
+        set m [expr {(1 + pow($f/$f1, 2))*(1 + pow($f/$f2, 2))}]
+        if {$m > $a0*$a0} { set high $f } else { set low $f }
+    }
+    return $f
+}
+
+test figures-two-pole {gain, crossover and margin of a two-pole loop} -body {
+    set figures [benchlib::loop_figures [two_pole 1000.0 1e5 2e8]]
+    set ugf [two_pole_ugf 1000.0 1e5 2e8]
+    set pm [expr {180.0 - (atan($ugf/1e5) + atan($ugf/2e8))*180.0/acos(-1)}]
+    list [near [dict get $figures dc_gain_db] [expr {20*log10(1000.0/hypot(1, 0.01))}] 1e-3] \
+         [near [dict get $figures ugf_hz] $ugf 2e-3] \
+         [expr {abs([dict get $figures pm_deg] - $pm) < 0.2}] \
+         [dict get $figures sign]
+} -result {1 1 1 1}
+
+# f2 = a0 f1/(x sqrt(1 + x^2)) puts the crossover at x f2, where the second
+# pole takes atan(x): x = tan(30.5 deg) gives 59.5 deg, tan(29.5 deg) 60.5 deg
+test figures-margin-under {a loop just under 60 degrees reads under 60} -body {
+    set pm [dict get [benchlib::loop_figures [two_pole 1000.0 1e5 1.4628e8]] pm_deg]
+    list [expr {$pm < 60.0}] [expr {abs($pm - 59.5) < 0.1}]
+} -result {1 1}
+
+test figures-margin-over {a loop just over 60 degrees reads over 60} -body {
+    set pm [dict get [benchlib::loop_figures [two_pole 1000.0 1e5 1.5382e8]] pm_deg]
+    list [expr {$pm > 60.0}] [expr {abs($pm - 60.5) < 0.1}]
+} -result {1 1}
+
+test figures-positive-feedback {an inverted loop reads sign -1} -body {
+    dict get [benchlib::loop_figures [two_pole 1000.0 1e5 2e8 -1]] sign
+} -result -1
+
+test figures-no-crossing {a loop that never reaches 0 dB fails} -body {
+    benchlib::loop_figures [two_pole 1e-3 1e5 2e8]
+} -returnCodes error -match glob -result {*never crosses*}
+
+test figures-garbled {a non-numeric value fails} -body {
+    set rows [two_pole 1000.0 1e5 2e8]
+    lset rows 10 1 nan
+    benchlib::loop_figures $rows
+} -returnCodes error -match glob -result {*not a number*}
+
+test figures-falling {frequencies that do not rise fail} -body {
+    set rows [two_pole 1000.0 1e5 2e8]
+    benchlib::loop_figures [list [lindex $rows 1] [lindex $rows 0] {*}[lrange $rows 2 end]]
+} -returnCodes error -match glob -result {*do not rise*}
+
+test figures-short {a sweep of two points fails} -body {
+    benchlib::loop_figures [lrange [two_pole 1000.0 1e5 2e8] 0 1]
+} -returnCodes error -match glob -result {*has 2 points*}
+
+test least-first {the least value is found when it comes first} -body {
+    benchlib::least {a -0.5 b 0.25}
+} -result {a -0.5}
+
+test least-last {the least value is found when it comes last} -body {
+    benchlib::least {b 0.25 a -0.5}
+} -result {a -0.5}
+
+test least-empty {nothing to choose from fails} -body {
+    benchlib::least {}
+} -returnCodes error -match glob -result {*no values*}
+
+test least-garbled {a value that is not a number fails} -body {
+    benchlib::least {a 1.0 b nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+test printed-missing {a value that was never printed fails} -body {
+    benchlib::printed "dc_gain_db = 60\n" pm_deg
+} -returnCodes error -match glob -result {*no value for pm_deg*}
+
+test printed-garbled {a printed value that is not a number fails} -body {
+    benchlib::printed "pm_deg = nan\n" pm_deg
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests

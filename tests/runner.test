@@ -1,0 +1,71 @@
+#------------------------------------------------------------------------------
+# runner.test    Tests of the project test runner
+#------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here   [file dirname [file normalize [info script]]]
+set runner [file join $here all.tcl]
+set cases  [file join $here cases runner]
+
+# Exit status and closing line of one runner call
+proc run_folder {folder} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::runner $folder 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set lines [split [string trim $output] \n]
+    return [list [expr {$status != 0}] [lindex $lines end]]
+}
+
+#------------------------------------------------------------------------------
+# Totals
+#------------------------------------------------------------------------------
+
+test runner-1.1 {one passing test} -body {
+    run_folder [file join $cases pass]
+} -result {0 {1 passed, 0 failed}}
+
+test runner-1.2 {skipped test is counted apart} -body {
+    run_folder [file join $cases skip]
+} -result {0 {1 passed, 0 failed, 1 skipped}}
+
+test runner-1.3 {failing test fails the run} -body {
+    run_folder [file join $cases fail]
+} -result {1 {1 passed, 1 failed}}
+
+test runner-1.4 {passing, failing and broken files add up} -body {
+    run_folder [file join $cases mixed]
+} -result {1 {2 passed, 2 failed}}
+
+test runner-1.5 {unittest outcomes and an import error} -body {
+    run_folder [file join $cases python]
+} -result {1 {2 passed, 3 failed, 1 skipped}}
+
+#------------------------------------------------------------------------------
+# Files and folders that cannot run
+#------------------------------------------------------------------------------
+
+test runner-2.1 {load error counts as one failure} -body {
+    run_folder [file join $cases load_error]
+} -result {1 {0 passed, 1 failed}}
+
+test runner-2.2 {file without a summary counts as one failure} -body {
+    run_folder [file join $cases silent]
+} -result {1 {0 passed, 1 failed}}
+
+test runner-2.3 {folder without test files fails} -body {
+    run_folder [file join $cases empty]
+} -result {1 {0 passed, 0 failed}}
+
+test runner-2.4 {missing folder fails} -body {
+    run_folder [file join $cases missing]
+} -result {1 {0 passed, 0 failed}}
+
+test runner-2.5 {fixture folders are not searched} -body {
+    run_folder [file join $here cases]
+} -result {1 {0 passed, 0 failed}}
+
+cleanupTests
