@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+XSCHEM   := xschem -r -n -s -q -x --tcl 'set undo_type memory'
 
 # Lets a schematic place another cell's symbol as NAME/NAME.sym
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
@@ -82,7 +82,8 @@ build/mag/%.mag: cells/%/layout.tcl $(LIBRARY) $$(wildcard cells/$$*/sizes.*)
 #------------------------------------------------------------------------------
 
 # Every schematic and symbol is a prerequisite because any cell can be a
-# subcircuit of another.
-build/netlist/%.spice: %.sch $(SCHEMATICS) $(SYMBOLS)
+# subcircuit of another. A cell's own xschemrc (which reads its sizes file)
+# replaces the kit's; without it every size would netlist as w=?.
+build/netlist/%.spice: %.sch $(SCHEMATICS) $(SYMBOLS) $$(wildcard cells/$$*/sizes.* cells/$$*/xschemrc)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist $<
+	$(XSCHEM) --rcfile $(firstword $(wildcard cells/$*/xschemrc) $(XSCHEMRC)) -o build/netlist $<

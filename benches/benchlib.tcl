@@ -78,8 +78,9 @@ proc benchlib::mosfets {body} {
 
 # Moves the gates on net that belong to the loaded side of a mirror onto newnet,
 # and adds net and newnet as the last two ports. A gate stays on net where its
-# channel shares a node, other than a supply, with a channel that ends on net:
-# that device is part of the mirror input (a cascoded diode).
+# own channel ends on net (a diode) or shares a node, other than a supply,
+# with a channel that ends on net (a cascoded diode): such a device is part of
+# the mirror input.
 proc benchlib::break_gate_net {text cell net newnet} {
     variable supplies
     set circuit [subckt $text $cell]
@@ -102,6 +103,7 @@ proc benchlib::break_gate_net {text cell net newnet} {
         set shared 0
         foreach end {d s} {
             set node [string tolower [dict get $device $end]]
+            if {$node eq [string tolower $net]} { set shared 1 }
             if {$node ni $supplies && $node in $inner} { set shared 1 }
         }
         if {!$shared} { lappend moved [dict get $device name] }
@@ -148,7 +150,8 @@ proc benchlib::tian {tv ti} {
 
 # Figures of a loop gain T given as rows {freq re im}, in rising frequency.
 # dc_gain_db is read at fdc. The phase is unwrapped from the lowest
-# frequency; sign is +1 where T is positive at fdc (negative feedback).
+# frequency; sign is +1 where T is positive at fdc (negative feedback), and
+# only then is pm_deg given.
 proc benchlib::loop_figures {rows {fdc 1e3}} {
     if {[llength $rows] < 3} { error "loop gain has [llength $rows] points" }
     set previous ""
@@ -207,8 +210,11 @@ proc benchlib::loop_figures {rows {fdc 1e3}} {
         }
     }
     if {$ugf eq ""} { error "loop gain never crosses 0 dB above fdc" }
-    set pm [expr {180.0 + $phase}]
-    return [dict create dc_gain_db $dc_db ugf_hz $ugf pm_deg $pm sign $sign]
+    set figures [dict create dc_gain_db $dc_db ugf_hz $ugf sign $sign]
+
+    # A loop that is positive feedback at fdc has no phase margin to give
+    if {$sign > 0} { dict set figures pm_deg [expr {180.0 + $phase}] }
+    return $figures
 }
 
 # The least value of a dict of label -> value, as {label value}

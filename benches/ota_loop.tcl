@@ -8,8 +8,8 @@ set folder  [benchlib::env SIGNOFF_DIR]
 set header  [benchlib::env SIGNOFF_HEADER]
 set netlist [benchlib::env SIGNOFF_NETLIST]
 
-# Probe the first-stage common-mode loop between its mirror and the load gates
-set edit [benchlib::break_gate_net [benchlib::readfile $netlist] ota vbnl vbnl_load]
+# Probe the first-stage common-mode loop between its mirror and the source gates
+set edit [benchlib::break_gate_net [benchlib::readfile $netlist] ota vcm1 vcm1_load]
 benchlib::writefile [file join $folder ota_probed.spice] [dict get $edit text]
 
 #------------------------------------------------------------------------------
@@ -21,17 +21,19 @@ benchlib::writefile [file join $folder ota_probed.spice] [dict get $edit text]
 # capacitors from each output to ctrl, which hold the output common mode in
 # phase 2 as the SC-CMFB does. The summing nodes and ctrl reach DC only
 # through 1 GH inductors from bench servos, which open above a few hertz.
+# The servos saturate (tanh) so that Newton steps from a cold start keep the
+# inputs near vcmi; an unbounded servo left the op without a solution.
 proc deck {header folder vod injection} {
     lassign $injection dv dm cv cm
     return [string map [list @HEADER@ $header @FOLDER@ $folder @VOD@ $vod \
         @DV@ $dv @DM@ $dm @CV@ $cv @CM@ $cm] {* ota loop at vod = @VOD@
 .include "@HEADER@"
 .include "@FOLDER@/ota_probed.spice"
-.param vcmi=0.43 vod=@VOD@ c1=0.91p c2=1.82p cp=0.25p ccmfb=0.3p
+.param vcmi=0.30 vod=@VOD@ c1=0.91p c2=1.82p cp=0.25p ccmfb=0.3p
 vsup  vdd 0 {vdd}
 vgnd  vss 0 0
 ibias vdd ibias 20u
-xdut  vdd vss gp gn outp outn ctrl ibias vbnl vbnl_load ota
+xdut  vdd vss gp gn outp outn ctrl ibias vcm1 vcm1_load ota
 
 c2p sump outn {c2}
 c2n sumn outp {c2}
@@ -50,15 +52,15 @@ vprn gn sumn dc 0 ac -@DV@
 iprp 0 sump dc 0 ac @DM@
 iprn 0 sumn dc 0 ac -@DM@
 * first-stage common-mode probe
-vprc vbnl_load vbnl dc 0 ac @CV@
-iprc 0 vbnl dc 0 ac @CM@
+vprc vcm1_load vcm1 dc 0 ac @CV@
+iprc 0 vcm1 dc 0 ac @CM@
 
 lsp sump servop 1e9
 lsn sumn servon 1e9
-esp servop 0 vol='vcmi + 50*(vod - (v(outp)-v(outn)))/2'
-esn servon 0 vol='vcmi - 50*(vod - (v(outp)-v(outn)))/2'
+esp servop 0 vol='vcmi + 0.1*tanh(250*(vod - (v(outp)-v(outn))))'
+esn servon 0 vol='vcmi - 0.1*tanh(250*(vod - (v(outp)-v(outn))))'
 lct ctrl servoc 1e9
-ect servoc 0 vol='0.3 + 20*((v(outp)+v(outn))/2 - vdd/2)'
+ect servoc 0 vol='0.45 + 0.3*tanh(20*((v(outp)+v(outn))/2 - vdd/2))'
 
 .control
 set noaskquit
@@ -68,8 +70,8 @@ ac dec 40 100 10e9
 let vl = v(sump)-v(sumn)
 let vr = v(gp)-v(gn)
 let dtv = -vl/vr
-let cvl = v(vbnl)
-let cvr = v(vbnl_load)
+let cvl = v(vcm1)
+let cvr = v(vcm1_load)
 let ctv = -cvl/cvr
 let ir = -(i(vprp)-i(vprn))
 let dti = (2*@DM@ - ir)/ir
@@ -139,13 +141,13 @@ foreach vod {-0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5} {
 }
 
 puts "dc_gain_db = [dict get $nominal dc_gain_db]"
-puts "pm_deg = [dict get $nominal pm_deg]"
+if {[dict exists $nominal pm_deg]} { puts "pm_deg = [dict get $nominal pm_deg]" }
 puts "ugf_hz = [dict get $nominal ugf_hz]"
 puts "sign = [dict get $nominal sign]"
 lassign [benchlib::least $swing] swing_at swing_min
 puts "swing_gain_min_at_v = $swing_at"
 puts "swing_gain_min_db = $swing_min"
 puts "cm1_gain_db = [dict get $common dc_gain_db]"
-puts "cm1_pm_deg = [dict get $common pm_deg]"
+if {[dict exists $common pm_deg]} { puts "cm1_pm_deg = [dict get $common pm_deg]" }
 puts "cm1_sign = [dict get $common sign]"
 puts "idd_ma = [expr {$idd_nominal*1e3}]"

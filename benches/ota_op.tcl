@@ -28,7 +28,7 @@ proc deck {header netlist vod probes} {
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @VOD@ $vod @PRINTS@ $prints] {* ota operating point at vod = @VOD@
 .include "@HEADER@"
 .include "@NETLIST@"
-.param vcmi=0.43 vod=@VOD@
+.param vcmi=0.30 vod=@VOD@
 vsup  vdd 0 {vdd}
 vgnd  vss 0 0
 ibias vdd ibias 20u
@@ -37,10 +37,10 @@ clp outp 0 {cload}
 cln outn 0 {cload}
 lsp sump servop 1e9
 lsn sumn servon 1e9
-esp servop 0 vol='vcmi + 50*(vod - (v(outp)-v(outn)))/2'
-esn servon 0 vol='vcmi - 50*(vod - (v(outp)-v(outn)))/2'
+esp servop 0 vol='vcmi + 0.1*tanh(250*(vod - (v(outp)-v(outn))))'
+esn servon 0 vol='vcmi - 0.1*tanh(250*(vod - (v(outp)-v(outn))))'
 lct ctrl servoc 1e9
-ect servoc 0 vol='0.3 + 20*((v(outp)+v(outn))/2 - vdd/2)'
+ect servoc 0 vol='0.45 + 0.3*tanh(20*((v(outp)+v(outn))/2 - vdd/2))'
 .control
 set noaskquit
 op

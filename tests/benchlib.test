@@ -127,9 +127,10 @@ test figures-margin-over {a loop just over 60 degrees reads over 60} -body {
     list [expr {$pm > 60.0}] [expr {abs($pm - 60.5) < 0.1}]
 } -result {1 1}
 
-test figures-positive-feedback {an inverted loop reads sign -1} -body {
-    dict get [benchlib::loop_figures [two_pole 1000.0 1e5 2e8 -1]] sign
-} -result -1
+test figures-positive-feedback {an inverted loop reads sign -1 and gives no margin} -body {
+    set figures [benchlib::loop_figures [two_pole 1000.0 1e5 2e8 -1]]
+    list [dict get $figures sign] [dict exists $figures pm_deg]
+} -result {-1 0}
 
 test figures-no-crossing {a loop that never reaches 0 dB fails} -body {
     benchlib::loop_figures [two_pole 1e-3 1e5 2e8]
