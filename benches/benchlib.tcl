@@ -228,6 +228,39 @@ proc benchlib::least {values} {
     return $best
 }
 
+# Largest magnitude of a complex response given as rows {freq re im}
+proc benchlib::largest_magnitude {rows} {
+    if {![llength $rows]} { error "no response to search" }
+    set largest ""
+    foreach row $rows {
+        if {[llength $row] != 3} { error "response row is not freq re im: $row" }
+        foreach value $row {
+            if {![is_number $value]} { error "response value is not a number: $value" }
+        }
+        set magnitude [expr {hypot([lindex $row 1], [lindex $row 2])}]
+        if {$largest eq "" || $magnitude > $largest} { set largest $magnitude }
+    }
+    return $largest
+}
+
+# Sign of the real part at frequency f, read between the two rows around it
+proc benchlib::sign_at {rows f} {
+    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+        lassign $lower f1 r1
+        lassign $upper f2 r2
+        foreach value [list $f1 $r1 $f2 $r2] {
+            if {![is_number $value]} { error "response value is not a number: $value" }
+        }
+        if {$f >= $f1 && $f <= $f2} {
+            set x [expr {log($f/$f1)/log($f2/$f1)}]
+            set real [expr {$r1 + $x*($r2 - $r1)}]
+            if {$real == 0.0} { error "response is zero at $f" }
+            return [expr {$real > 0 ? 1 : -1}]
+        }
+    }
+    error "$f lies outside the response"
+}
+
 #------------------------------------------------------------------------------
 # Running ngspice
 #------------------------------------------------------------------------------
@@ -266,7 +299,7 @@ proc benchlib::ngspice {folder name deck} {
     }
     set text [readfile $log]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such command} $line]} {
+        if {[regexp {\m(Error|ERROR|Fatal)\M|Timestep too small|simulation\(s\) aborted|no such command|no such vector} $line]} {
             error "ngspice reported on $name: [string trim $line] (see $log)"
         }
     }
@@ -288,8 +321,12 @@ proc benchlib::read_complex {path} {
     foreach line [split [readfile $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words]} continue
-        if {[llength $words] < 3} { error "$path: short line: $line" }
-        lappend rows [lrange $words 0 2]
+        if {[llength $words] != 3} { error "$path: line is not freq re im: $line" }
+        foreach value $words {
+            if {![is_number $value]} { error "$path: value is not a number: $value" }
+        }
+        lappend rows $words
     }
+    if {![llength $rows]} { error "$path holds no data" }
     return $rows
 }

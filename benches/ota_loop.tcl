@@ -23,13 +23,24 @@ benchlib::writefile [file join $folder ota_probed.spice] [dict get $edit text]
 # through 1 GH inductors from bench servos, which open above a few hertz.
 # The servos saturate (tanh) so that Newton steps from a cold start keep the
 # inputs near vcmi; an unbounded servo left the op without a solution.
-proc deck {header folder vod injection} {
-    lassign $injection dv dm cv cm
-    return [string map [list @HEADER@ $header @FOLDER@ $folder @VOD@ $vod \
-        @DV@ $dv @DM@ $dm @CV@ $cv @CM@ $cm] {* ota loop at vod = @VOD@
+#
+# The runs of the first-stage common-mode probe hold the summing-node common
+# mode at vcmi with a 1 S conductance, so that they read that inner loop
+# alone. With the summing nodes floating, the C2 path through the tail's
+# output resistance closes an outer common-mode loop of gain near 1 around
+# the probe, and the probe reads both. The outer loop is measured by its own
+# in-phase probe at the input gates.
+proc deck {header folder vod key injection ratio} {
+    lassign $injection vp vn ip in cv cm
+    set hold ""
+    if {$cv != 0 || $cm != 0} {
+        set hold "gholdp sump 0 cur='(v(sump)+v(sumn))/2 - vcmi'\ngholdn sumn 0 cur='(v(sump)+v(sumn))/2 - vcmi'"
+    }
+    return [string map [list @HEADER@ $header @FOLDER@ $folder @VOD@ $vod @HOLD@ $hold \
+        @VP@ $vp @VN@ $vn @IP@ $ip @IN@ $in @CV@ $cv @CM@ $cm @KEY@ $key @RATIO@ $ratio] {* ota loop at vod = @VOD@
 .include "@HEADER@"
 .include "@FOLDER@/ota_probed.spice"
-.param vcmi=0.30 vod=@VOD@ c1=0.91p c2=1.82p cp=0.25p ccmfb=0.3p
+.param vcmi=0.25 vod=@VOD@ c1=0.91p c2=1.82p cp=0.25p ccmfb=0.3p
 vsup  vdd 0 {vdd}
 vgnd  vss 0 0
 ibias vdd ibias 20u
@@ -46,11 +57,11 @@ cln outn 0 {cload}
 ccp outp ctrl {ccmfb}
 ccn outn ctrl {ccmfb}
 
-* differential probes, antiphase
-vprp gp sump dc 0 ac @DV@
-vprn gn sumn dc 0 ac -@DV@
-iprp 0 sump dc 0 ac @DM@
-iprn 0 sumn dc 0 ac -@DM@
+* probes at the input gates
+vprp gp sump dc 0 ac @VP@
+vprn gn sumn dc 0 ac @VN@
+iprp 0 sump dc 0 ac @IP@
+iprn 0 sumn dc 0 ac @IN@
 * first-stage common-mode probe
 vprc vcm1_load vcm1 dc 0 ac @CV@
 iprc 0 vcm1 dc 0 ac @CM@
@@ -60,6 +71,7 @@ lsn sumn servon 1e9
 esp servop 0 vol='vcmi + 0.1*tanh(250*(vod - (v(outp)-v(outn))))'
 esn servon 0 vol='vcmi - 0.1*tanh(250*(vod - (v(outp)-v(outn))))'
 lct ctrl servoc 1e9
+@HOLD@
 ect servoc 0 vol='0.45 + 0.3*tanh(20*((v(outp)+v(outn))/2 - vdd/2))'
 
 .control
@@ -67,17 +79,8 @@ set noaskquit
 op
 print v(outp)-v(outn) v(outp)+v(outn) i(vsup)
 ac dec 40 100 10e9
-let vl = v(sump)-v(sumn)
-let vr = v(gp)-v(gn)
-let dtv = -vl/vr
-let cvl = v(vcm1)
-let cvr = v(vcm1_load)
-let ctv = -cvl/cvr
-let ir = -(i(vprp)-i(vprn))
-let dti = (2*@DM@ - ir)/ir
-let cir = -i(vprc)
-let cti = (@CM@ - cir)/cir
-wrdata @FOLDER@/ac_@VOD@_@DV@@DM@@CV@@CM@.txt dtv dti ctv cti
+let ratio = @RATIO@
+wrdata @FOLDER@/ac_@VOD@_@KEY@.txt ratio
 .endc
 .end
 }]
@@ -87,31 +90,27 @@ wrdata @FOLDER@/ac_@VOD@_@DV@@DM@@CV@@CM@.txt dtv dti ctv cti
 # Runs
 #------------------------------------------------------------------------------
 
-# Four injections per point: differential voltage and current, then common
-# mode voltage and current. Only the one named is non-zero.
+# One injection per run; only the one named is non-zero. dv and dm drive the
+# input gates in antiphase, iv and im in phase, cv and cm the first-stage
+# common-mode probe. The voltage runs give -v(left)/v(right), the current
+# runs the current into the left side over the current into the right.
 proc return_ratios {header folder vod keys} {
     set ratios {}
-    foreach {key injection column} {
-        dv {0.5 0 0 0} 1
-        dm {0 0.5 0 0} 4
-        cv {0 0 1 0}   7
-        cm {0 0 0 1}   10
+    foreach {key injection ratio} {
+        dv {0.5 -0.5 0 0 0 0} {-(v(sump)-v(sumn))/(v(gp)-v(gn))}
+        dm {0 0 0.5 -0.5 0 0} {(1 + (i(vprp)-i(vprn)))/(-(i(vprp)-i(vprn)))}
+        iv {0.5 0.5 0 0 0 0}  {-(v(sump)+v(sumn))/(v(gp)+v(gn))}
+        im {0 0 0.5 0.5 0 0}  {(1 + (i(vprp)+i(vprn)))/(-(i(vprp)+i(vprn)))}
+        cv {0 0 0 0 1 0}      {-v(vcm1)/v(vcm1_load)}
+        cm {0 0 0 0 0 1}      {(1 + i(vprc))/(-i(vprc))}
     } {
         if {$key ni $keys} continue
         set name loop_[string map {- m . p} $vod]_$key
-        set log [benchlib::ngspice $folder $name [deck $header $folder $vod $injection]]
+        set log [benchlib::ngspice $folder $name [deck $header $folder $vod $key $injection $ratio]]
         set held [benchlib::printed $log "v(outp)-v(outn)"]
         if {abs($held - $vod) > 0.01} { error "servo held the output at $held V, not $vod V" }
         set idd [expr {-[benchlib::printed $log "i(vsup)"]}]
-        set file [file join $folder ac_${vod}_[join $injection ""].txt]
-        set rows {}
-        foreach line [split [benchlib::readfile $file] \n] {
-            set words [regexp -all -inline {\S+} $line]
-            if {![llength $words]} continue
-            if {[llength $words] != 12} { error "$file: line has [llength $words] fields" }
-            lappend rows [list [lindex $words 0] [lindex $words $column] [lindex $words [expr {$column + 1}]]]
-        }
-        dict set ratios $key $rows
+        dict set ratios $key [benchlib::read_complex [file join $folder ac_${vod}_$key.txt]]
     }
     return [list $ratios $idd]
 }
@@ -129,13 +128,14 @@ proc combine {voltage current} {
 
 set swing {}
 foreach vod {-0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5} {
-    set keys [expr {$vod == 0 ? {dv dm cv cm} : {dv dm}}]
+    set keys [expr {$vod == 0 ? {dv dm iv im cv cm} : {dv dm}}]
     lassign [return_ratios $header $folder $vod $keys] ratios idd
     set differential [benchlib::loop_figures [combine [dict get $ratios dv] [dict get $ratios dm]]]
     dict set swing $vod [dict get $differential dc_gain_db]
     if {$vod == 0} {
         set nominal $differential
         set common [benchlib::loop_figures [combine [dict get $ratios cv] [dict get $ratios cm]]]
+        set inphase [combine [dict get $ratios iv] [dict get $ratios im]]
         set idd_nominal $idd
     }
 }
@@ -150,4 +150,6 @@ puts "swing_gain_min_db = $swing_min"
 puts "cm1_gain_db = [dict get $common dc_gain_db]"
 if {[dict exists $common pm_deg]} { puts "cm1_pm_deg = [dict get $common pm_deg]" }
 puts "cm1_sign = [dict get $common sign]"
+puts "cmin_ratio_max = [benchlib::largest_magnitude $inphase]"
+puts "cmin_sign = [benchlib::sign_at $inphase 1e3]"
 puts "idd_ma = [expr {$idd_nominal*1e3}]"

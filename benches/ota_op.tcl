@@ -28,7 +28,7 @@ proc deck {header netlist vod probes} {
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @VOD@ $vod @PRINTS@ $prints] {* ota operating point at vod = @VOD@
 .include "@HEADER@"
 .include "@NETLIST@"
-.param vcmi=0.30 vod=@VOD@
+.param vcmi=0.25 vod=@VOD@
 vsup  vdd 0 {vdd}
 vgnd  vss 0 0
 ibias vdd ibias 20u

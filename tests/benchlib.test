@@ -167,6 +167,48 @@ test least-garbled {a value that is not a number fails} -body {
     benchlib::least {a 1.0 b nan}
 } -returnCodes error -match glob -result {*not a number*}
 
+test largest-first {the largest magnitude is found when it comes first} -body {
+    benchlib::largest_magnitude {{1e3 0.3 0.4} {1e4 0.1 0}}
+} -result 0.5
+
+test largest-last {the largest magnitude is found when it comes last} -body {
+    benchlib::largest_magnitude {{1e3 0.1 0} {1e4 0 -0.5}}
+} -result 0.5
+
+test largest-garbled {a response value that is not a number fails} -body {
+    benchlib::largest_magnitude {{1e3 0.1 nan}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test largest-empty {an empty response fails} -body {
+    benchlib::largest_magnitude {}
+} -returnCodes error -match glob -result {*no response*}
+
+test sign-positive {a positive real part reads +1} -body {
+    benchlib::sign_at {{100 0.2 0} {1e4 0.1 0}} 1e3
+} -result 1
+
+test sign-negative {a negative real part reads -1} -body {
+    benchlib::sign_at {{100 -0.2 0} {1e4 -0.1 0}} 1e3
+} -result -1
+
+test sign-outside {a frequency outside the sweep fails} -body {
+    benchlib::sign_at {{100 -0.2 0} {1e4 -0.1 0}} 1e6
+} -returnCodes error -match glob -result {*outside*}
+
+test complex-short {a wrdata line with a missing column fails} -body {
+    set path [makeFile "1e3 0.5\n" short.txt]
+    benchlib::read_complex $path
+} -returnCodes error -match glob -result {*not freq re im*}
+
+test complex-empty {an empty wrdata file fails} -body {
+    set path [makeFile "" empty.txt]
+    benchlib::read_complex $path
+} -returnCodes error -match glob -result {*no data*}
+
+test complex-missing {a missing wrdata file fails} -body {
+    benchlib::read_complex [file join [temporaryDirectory] nothere.txt]
+} -returnCodes error -match glob -result {*couldn't open*}
+
 test printed-missing {a value that was never printed fails} -body {
     benchlib::printed "dc_gain_db = 60\n" pm_deg
 } -returnCodes error -match glob -result {*no value for pm_deg*}

@@ -23,8 +23,8 @@ XPSN pn vcm1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 m=1
 XSP  cma o1p vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 m=1
 XSN  cma o1n vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 m=1
 XMA  cma cma vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-XMB  vcm1 cma vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-XMP  vcm1 vcm1 vdd vdd sg13_lv_pmos w=12u l=2u ng=3 m=1
+XMB  vcm1 cma vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1
+XMP  vcm1 vcm1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 m=1
 X2P  outp o1p vdd vdd sg13_lv_pmos w=144u l=0.25u ng=36 m=1
 X2N  outn o1n vdd vdd sg13_lv_pmos w=144u l=0.25u ng=36 m=1
 X3P  outp ctrl vss vss sg13_lv_nmos w=108u l=1u ng=27 m=1

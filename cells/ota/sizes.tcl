@@ -29,8 +29,8 @@ namespace eval ota {
         XSP   {type pmos     w 1      l 0.25  nf 1}
         XSN   {type pmos     w 1      l 0.25  nf 1}
         XMA   {type nmos     w 2      l 1     nf 1}
-        XMB   {type nmos     w 2      l 1     nf 1}
-        XMP   {type pmos     w 12     l 2     nf 3}
+        XMB   {type nmos     w 8      l 1     nf 4}
+        XMP   {type pmos     w 48     l 2     nf 12}
         X2P   {type pmos     w 144    l 0.25  nf 36}
         X2N   {type pmos     w 144    l 0.25  nf 36}
         X3P   {type nmos     w 108    l 1     nf 27}
