@@ -22,12 +22,12 @@ The table below lists every failing case found in the design review of the integ
      - At ss (1.08 V, 85 C) the NMOS cascode of an NMOS-input telescopic stage is left with under 0.1 V and the DC gain falls to about 45 dB.
      - high
      - A PMOS-input telescopic first stage (input common mode vcmi, NMOS summing-node switches) drives NMOS cascode loads, followed by an NMOS common-source second stage with PMOS current-source loads. The sizing code derives the stack from gm/ID tables at every corner.
-     - Not built yet. An operating-point bench at differential outputs of -0.5 V, 0 V and +0.5 V at every corner must show Vds minus Vdsat of at least 50 mV on every OTA device.
+     - The OTA's ota_op bench (row ota_headroom) at every corner on the extracted netlist, at differential outputs of -0.5 V, 0 V and +0.5 V. The telescopic stack failed it at ss, which led to change review case D1 below.
    * - R3
      - With the first-stage node capacitance in p2 and the cascode pole, the phase margin is about 52 degrees at ss and 47 degrees at ff.
      - high
      - The sizing script computes the crossover, the full p2, the Rz zero, the cascode pole and the phase margin at every corner and sizes for the worst one, aiming at 62 to 65 degrees. An Rz above 1/gm2 over the rppd corners and a constant-gm bias from rppd are used before more current.
-     - Not built yet. The predicted ugf and phase margin must match the loop bench at tt within 20 % and 5 degrees, and pm_deg is held by the specification's row at every corner on the extracted netlist.
+     - The OTA's ota_loop bench (row ota_phase_margin) at every corner on the extracted netlist. The comparison of the sizing script's predicted ugf and phase margin with ota_loop at tt (within 20 % and 5 degrees) is tests/sizing_ota.test. The integrator's own phase_margin row is not built yet.
    * - R4
      - With a settling error of 5e-4 at ss, a 3-term fit returns 1-p at -0.14 times its true value and negative in 63 % of sequences.
      - high
@@ -47,7 +47,7 @@ The table below lists every failing case found in the design review of the integ
      - Probes at the OTA input gates driven in phase read about -30 dB with no crossover, so the CMFB sign and margin are never measured.
      - medium
      - The CMFB probe of R1 is placed between the sense node and the load gates it drives, and runs with the clocks frozen in each phase.
-     - Not built yet. The CMFB probe in both frozen phases.
+     - Not built yet for the SC-CMFB, which comes with the integrator. The OTA's first-stage common-mode loop has its own probe between vcm1 and the cascode-source gates (rows ota_cm1_sign and ota_cm1_phase_margin), and the common mode at the input gates has an in-phase probe (row ota_cm_input_ratio).
    * - R8
      - Code +1 put the p-side bottom plate on vrefn, which closes a positive loop in the modulator, and every bench held code 0.
      - medium
@@ -62,7 +62,7 @@ The table below lists every failing case found in the design review of the integ
      - Halving the second-stage input device lowers the phase margin by only 5 to 8 degrees, and a bench that finds inner nets by schematic name ends in an error under the layout fault.
      - medium
      - The summing nodes and the CMFB control node are labelled on metal in the integrator's top cell, and the loop bench finds the input-pair gates by connectivity. The sizing script prints the faulted phase margin beside the nominal one. If the faulted margin stays at 60 degrees or more, the fault stays as a listed miss and the design is not weakened.
-     - Not built yet. A faults-only sign-off run in which stage2_half fails spec:phase_margin with a numeric pm_deg in the report.
+     - The stage2_half fault in signoff/integrator.toml, which must fail the OTA's row ota_phase_margin (59.5 degrees at tt and 53.4 degrees at ff on the schematic). Against the integrator's spec:phase_margin it is not built yet.
    * - R11
      - About 50 clocked transients of about 40 cycles each, with noise and PSRR, leave about 2 s per cycle on two cores, and no run time was measured.
      - medium
@@ -83,3 +83,43 @@ The table below lists every failing case found in the design review of the integ
      - high
      - A truth table covers all four dacp and dacn states and decodes 11 safely to code 0. The quantizer is required to produce that encoding.
      - Not built yet. A test of the quantizer and the integrator together.
+
+Change review
+=============
+
+The OTA moved from the planned telescopic first stage to the folded cascode that the plan names as its alternative. The change was reviewed by a reviewer who had only the requirements, the plan and the change, and the table below holds the cases found, together with the case that caused the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the telescopic PMOS-input stage at ss (1.08 V, 85 C) and vcmi = 0.43 V, the tail sat about 90 mV inside triode by PSP's own vdss, and no input common mode from 0.35 V to 0.43 V or cascode bias gave every device 50 mV. The stack needs about 1.1 V above the first-stage output.
+     - high
+     - A folded-cascode first stage (PMOS input pair, NMOS folding sinks, NMOS and PMOS cascodes) drives a PMOS common-source second stage with NMOS loads on ctrl. The least margin is now 52 mV at ss.
+     - Row ota_headroom (ota_op bench) at every corner.
+   * - D2
+     - The loop crosses over at 129 MHz at ss, against the 230 MHz that the settling budget assumes. A 0.5 V output step settles to 0.146 % in 9 ns at ss, about three times the 0.05 % settling line of the gain-error budget. The 100 MHz stretch row fails by a wide margin.
+     - medium
+     - Open. The fit's b term takes up part of the residue, so the binding gain-error row may still pass. Raising gm1/Cc is limited by the phase margin at ff, which a constant-gm bias would relieve.
+     - Not built yet. The fit bench at ss (a + b at 50 MHz against fclk/10) comes with the integrator.
+   * - D3
+     - With the summing nodes floating, the first-stage common-mode probe reads positive feedback (about -170 degrees at 1 kHz). The C2 path through the tail's output resistance closes an outer common-mode loop of gain near 1 around the probe. The earlier reason given for holding the summing nodes (that phase 1 resets them) was wrong, because in phase 1 only the C1 top plates are held at vcmi.
+     - medium
+     - The probe runs hold the summing-node common mode and are stated as the inner loop alone. The outer loop has its own in-phase probe at the input gates, whose return ratio stays at or below 0.14 in magnitude, so the whole common-mode system is stable. The pole at vcm1 first left 34 degrees of inner-loop margin, and XMP now runs at four times the sense current.
+     - Rows ota_cm1_sign, ota_cm1_phase_margin and ota_cm_input_ratio (ota_loop bench) at every corner.
+   * - D4
+     - At vcmi = 0.30 V the tail keeps 56 mV at ss, and the 50 mV rule holds only up to about 0.306 V, while a 0.5 V output step moves the summing-node common mode by 12 mV to 20 mV.
+     - low
+     - vcmi is 0.25 V, which gives the tail 97 mV at ss. The architecture's pin table still states 0.43 V.
+     - Row ota_headroom at vcmi = 0.25 V.
+   * - D5
+     - The white noise left on C1 at the end of phase 2 is 3.1 times 4kT/C1 with ideal switches at tt, about half of it from the folding sinks and cascode sources. Input-pair flicker noise adds about half of the in-band kT/C again, so the SNR that the kT/C floor allows falls from about 77 dB to about 72.5 dB.
+     - low
+     - Open. Longer folding sinks and sources and a larger input pair would lower it. No binding row is affected.
+     - Not built yet. The noise stretch row, with the real switches.

@@ -1,10 +1,12 @@
 #------------------------------------------------------------------------------
 # gmid.tcl    gm/ID table lookup
 #------------------------------------------------------------------------------
-# Quantities that follow a power law (id_w, ft, gm_gds) are interpolated in
-# log value, and in log L along the length axis. Plain linear interpolation in
-# L overestimates ID/W by up to 12 % and ft by up to 37 % halfway between the
-# grid lengths. Every other quantity is interpolated linearly.
+# Lookups interpolate piecewise linearly, but not every quantity in plain
+# coordinates. With one grid length left out of the sweeps, plain linear
+# interpolation in L from its neighbours put ID/W up to 12 % and ft up to
+# 37 % high and Vgs up to 20 mV off, so each quantity uses the length axis and
+# value scale listed in gmid::scheme. Along a curve and across Vds the weights
+# are linear in Vgs, gm/ID and Vds.
 
 package require Tcl 8.6
 
@@ -14,7 +16,20 @@ namespace eval gmid {
 
     variable columns  {l vds vgs id_w gm_id gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat}
     variable positive {l vds vgs id_w gm_id gm_gds ft cgg_w vdsat}
-    variable logarithmic {id_w ft gm_gds}
+
+    # quantity  {length axis  value scale}
+    variable scheme {
+        id_w      {log          log}
+        ft        {log          log}
+        gm_gds    {inverse      log}
+        gm_id     {inverse      linear}
+        vgs       {inverse      linear}
+        vdsat     {inverse      linear}
+        cgg_w     {linear       linear}
+        cgs_w     {linear       linear}
+        cgd_w     {linear       linear}
+        cdd_w     {linear       linear}
+    }
     variable results  {gm_id vgs id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat}
 
     variable types   {nmos pmos}
@@ -199,14 +214,14 @@ proc gmid::Curve {path l vds curve} {
 #------------------------------------------------------------------------------
 
 proc gmid::Mix {name low high weight} {
-    variable logarithmic
+    variable scheme
     if {$weight == 0.0} {
         return $low
     }
     if {$weight == 1.0} {
         return $high
     }
-    if {$name in $logarithmic} {
+    if {[lindex [dict get $scheme $name] 1] eq "log"} {
         return [expr {exp((1.0 - $weight) * log($low) + $weight * log($high))}]
     }
     return [expr {(1.0 - $weight) * $low + $weight * $high}]
@@ -223,7 +238,7 @@ proc gmid::Segment {curve i t} {
     return $point
 }
 
-# Bracketing grid values and weights of x (linear and logarithmic)
+# Bracketing grid values and weights of x (linear, log and inverse)
 proc gmid::Bracket {path grid x what unit} {
     variable snap
     set first [lindex $grid 0]
@@ -235,26 +250,28 @@ proc gmid::Bracket {path grid x what unit} {
     for {set i 0} {$i < $count} {incr i} {
         if {abs($x - [lindex $grid $i]) <= $snap} {
             set value [lindex $grid $i]
-            return [list $value $value 0.0 0.0]
+            return [list $value $value [dict create linear 0.0 log 0.0 inverse 0.0]]
         }
     }
     for {set i 1} {$i < $count} {incr i} {
         set low  [lindex $grid $i-1]
         set high [lindex $grid $i]
         if {$x < $high} {
-            set linear [expr {($x - $low) / ($high - $low)}]
-            set logarithmic [expr {log($x / $low) / log($high / $low)}]
-            return [list $low $high $linear $logarithmic]
+            return [list $low $high [dict create \
+                linear  [expr {($x - $low) / ($high - $low)}] \
+                log     [expr {log($x / $low) / log($high / $low)}] \
+                inverse [expr {(1.0 / $x - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]]]
         }
     }
 }
 
-# Mix corner points over L (log weight for power-law quantities) and Vds
+# Mix the points of the four surrounding curves over Vds, then over L
 proc gmid::Combine {table l vds method argument} {
-    variable logarithmic
+    variable scheme
     set path [dict get $table path]
-    lassign [Bracket $path [dict get $table lengths] $l L um] l0 l1 wl wlog
-    lassign [Bracket $path [dict get $table drains] $vds Vds V] v0 v1 wv
+    lassign [Bracket $path [dict get $table lengths] $l L um] l0 l1 length_weights
+    lassign [Bracket $path [dict get $table drains] $vds Vds V] v0 v1 drain_weights
+    set wv [dict get $drain_weights linear]
 
     foreach length [list $l0 $l1] {
         foreach drain [list $v0 $v1] {
@@ -265,7 +282,7 @@ proc gmid::Combine {table l vds method argument} {
 
     set result [dict create]
     foreach name [dict keys $points($l0,$v0)] {
-        set weight [expr {$name in $logarithmic ? $wlog : $wl}]
+        set weight [dict get $length_weights [lindex [dict get $scheme $name] 0]]
         set short [Mix $name [dict get $points($l0,$v0) $name] [dict get $points($l0,$v1) $name] $wv]
         set long  [Mix $name [dict get $points($l1,$v0) $name] [dict get $points($l1,$v1) $name] $wv]
         dict set result $name [Mix $name $short $long $weight]

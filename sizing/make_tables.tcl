@@ -30,9 +30,10 @@ namespace eval tables {
 
     # Thinning limits: relative error per quantity, absolute error in Vgs
     variable tolerance {
-        id_w 0.01  gm_id 0.01  ft 0.02  gm_gds 0.05  vdsat 0.02 cgg_w 0.02  cgs_w 0.05  cgd_w 0.05  cdd_w 0.05
+        id_w   0.015  gm_id  0.015  ft     0.04   gm_gds 0.08   vdsat  0.04
+        cgg_w  0.04   cgs_w  0.08   cgd_w  0.08   cdd_w  0.08
     }
-    variable vgs_tolerance 0.003
+    variable vgs_tolerance 0.005
     variable plateau 0.9
 
     # Significant digits per column. gm_id keeps six so that rows on the
@@ -53,6 +54,9 @@ proc tables::usage {} {
 proc tables::options {arguments} {
     variable root
     variable here
+    if {[llength $arguments] % 2} {
+        error [usage]
+    }
     set options [dict create jobs 3 work [file join $root build gmid] out [file join $here tables]]
     foreach {name value} $arguments {
         switch -- $name {
@@ -66,9 +70,6 @@ proc tables::options {arguments} {
             -out  { dict set options out  [file normalize $value] }
             default { error [usage] }
         }
-    }
-    if {[llength $arguments] % 2} {
-        error [usage]
     }
     return $options
 }
@@ -234,7 +235,7 @@ proc tables::parse {folder type} {
             set number 0
             foreach row $curve {
                 lassign $row vgs drain length
-                set gate [expr {0.1 + 0.01 * $number}]
+                set gate [format %.2f [expr {0.1 + 0.01 * $number}]]
                 if {abs(abs($vgs) - $gate) > 1e-6 || abs(abs($drain) - $vds) > 1e-6
                         || abs($length * 1e6 - $l) > 1e-6} {
                     error "make_tables: $path: row '$row' is not at L = $l um, Vds = $vds V, Vgs = $gate V"
@@ -376,10 +377,10 @@ proc tables::write {path type corner section temperature curves} {
 
     set limits [list]
     dict for {name limit} $tolerance {
-        lappend limits "$name [expr {$limit * 100}] %"
+        lappend limits "$name [format %g [expr {$limit * 100}]] %"
     }
 
-    set channel [open $path.new w]
+    set channel [open $path w]
     fconfigure $channel -translation lf
     puts $channel "#------------------------------------------------------------------------------"
     puts $channel "# [file tail $path]    gm/ID table of sg13_lv_$type at $corner"
@@ -391,8 +392,12 @@ proc tables::write {path type corner section temperature curves} {
     puts $channel "# Voltages and currents are magnitudes. vdsat is the PSP vdss output."
     puts $channel "# cgg_w cgs_w cgd_w include the overlap capacitance, cdd_w also the drain"
     puts $channel "# junction at pre-layout drain area. Rows are thinned from a 10 mV Vgs"
-    puts $channel "# sweep so that interpolation between rows (id_w ft gm_gds in log value)"
-    puts $channel "# stays within [join $limits {, }] and Vgs [expr {$vgs_tolerance * 1000}] mV."
+    puts $channel "# sweep so that interpolation between rows (as in sizing/gmid.tcl)"
+    puts $channel "# reproduces the sweep within these limits, before rounding:"
+    foreach {first second third} $limits {
+        puts $channel "#   [format %-22s $first][format %-22s $second]$third"
+    }
+    puts $channel "#   vgs [format %g [expr {$vgs_tolerance * 1000}]] mV"
     puts $channel [join $gmid::columns \t]
 
     set rows 0
@@ -407,7 +412,6 @@ proc tables::write {path type corner section temperature curves} {
         }
     }
     close $channel
-    file rename -force $path.new $path
     return $rows
 }
 
@@ -445,10 +449,13 @@ proc tables::main {arguments} {
         foreach {l vds curve} [parse $folder $type] {
             lappend curves $l $vds [quantities $l $vds $curve]
         }
-        set path [file join $out ${type}_$corner.tsv]
-        set rows [write $path $type $corner $section $temperature $curves]
-        gmid::read $path
-        puts "[file tail $path]: $rows rows, [file size $path] bytes"
+
+        # Only a table that reads back is copied into place
+        set name ${type}_$corner.tsv
+        set rows [write [file join $work $name] $type $corner $section $temperature $curves]
+        gmid::read [file join $work $name]
+        file copy -force [file join $work $name] [file join $out $name]
+        puts "$name: $rows rows, [file size [file join $out $name]] bytes"
     }
 }
 

@@ -1,0 +1,309 @@
+#------------------------------------------------------------------------------
+# sizing_ota.test    OTA sizing script tests
+#------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set script  [file join $root sizing size_ota.tcl]
+set targets [file join $root sizing ota_targets.tcl]
+set tables  [file join $root sizing tables]
+set cases   [file join $root tests cases sizing]
+
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+set temporary /tmp
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set temporary $env(TMPDIR)
+}
+set scratch [file join $temporary sizing_ota.[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+source $script
+
+#------------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Exit status and output of the script run with these arguments
+proc run_script {args} {
+    set status [catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# Copy of the targets with one line of a device rewritten by regsub
+proc targets_with {name pattern replacement} {
+    set text [read_text $::targets]
+    set count [regsub -line -- $pattern $text $replacement text]
+    if {$count != 1} {
+        error "pattern '$pattern' matched $count times in $::targets"
+    }
+    return [write_text [file join $::scratch $name.tcl] $text]
+}
+
+# Copy of the table folder with one file replaced or removed
+proc tables_with {name file {text ""}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file copy $::tables $folder
+    file delete [file join $folder $file]
+    if {$text ne ""} {
+        write_text [file join $folder $file] $text
+    }
+    return $folder
+}
+
+# Peak gm/ID of one table curve
+proc peak {type corner l vds} {
+    set curve [dict get [gmid::table $type $corner] curve $l $vds]
+    return [tcl::mathfunc::max {*}[dict get $curve gm_id]]
+}
+
+#------------------------------------------------------------------------------
+# Sizes file
+#------------------------------------------------------------------------------
+
+test sizing-out-1 {-out writes cells/ota/sizes.tcl byte for byte} -body {
+    set out [file join $scratch sizes.tcl]
+    lassign [run_script -out $out] status output
+    list $status [expr {[read_text $out] eq [read_text [file join $root cells ota sizes.tcl]]}]
+} -result {0 1}
+
+test sizing-out-2 {without -out nothing is written} -body {
+    set folder [file join $scratch quiet]
+    file mkdir $folder
+    set previous [pwd]
+    cd $folder
+    lassign [run_script] status output
+    cd $previous
+    list $status [glob -nocomplain -directory $folder *] [regexp {worst phase margin: \w+} $output]
+} -result {0 {} 1}
+
+#------------------------------------------------------------------------------
+# Target limits
+#------------------------------------------------------------------------------
+
+# X3P works at L = 1 um and Vds = vdd/2 = 0.6 V, both grid values, so the
+# gm/ID limit is the peak of exactly one tt curve
+test sizing-gmid-1 {X3P gm/ID just above the table peak fails} -body {
+    gmid::set_directory $tables
+    set limit [peak nmos tt 1.0 0.6]
+    set file [targets_with above {(X3P .*gm_id )9\.2} "\\1[expr {$limit + 0.01}]"]
+    run_script -targets $file
+} -match glob -result {1 {*X3P at tt*above the peak*}}
+
+test sizing-gmid-2 {X3P gm/ID just below the table peak sizes} -body {
+    gmid::set_directory $tables
+    set limit [peak nmos tt 1.0 0.6]
+    set file [targets_with below {(X3P .*gm_id )9\.2} "\\1[expr {$limit - 0.01}]"]
+    set result [size_ota::size [size_ota::prepare [dict merge $size_ota::options [list -targets $file]]]]
+    expr {[dict get $result sizes X3P nf] > 27}
+} -result 1
+
+test sizing-length-1 {a length just beyond the 2 um tables fails} -body {
+    set file [targets_with long {(XPSP .* l )2 } {\12.01 }]
+    run_script -targets $file
+} -match glob -result {1 {*L = 2.01 um is outside the table range*}}
+
+test sizing-density-1 {a current density just past either end of the table fails} -body {
+    gmid::set_directory $tables
+    lassign [size_ota::vgs_range nmos tt] low high
+    set bottom [dict get [gmid::lookup_vgs nmos tt 1 0.3 $low] id_w]
+    set top    [dict get [gmid::lookup_vgs nmos tt 1 0.3 $high] id_w]
+    list \
+        [catch {size_ota::at_density nmos tt 1 0.3 [expr {$top * 1.001}]}] \
+        [catch {size_ota::at_density nmos tt 1 0.3 [expr {$top * 0.999}]}] \
+        [catch {size_ota::at_density nmos tt 1 0.3 [expr {$bottom * 0.999}]}] \
+        [catch {size_ota::at_density nmos tt 1 0.3 [expr {$bottom * 1.001}]}]
+} -result {1 0 1 0}
+
+#------------------------------------------------------------------------------
+# Missing and garbled inputs
+#------------------------------------------------------------------------------
+
+test sizing-table-1 {a missing table fails} -body {
+    run_script -tables [tables_with missing pmos_ss.tsv]
+} -match glob -result {1 {*table file not found*pmos_ss.tsv*}}
+
+test sizing-table-2 {a garbled table fails} -body {
+    run_script -tables [tables_with garbled nmos_ff.tsv [read_text [file join $cases garbled.tsv]]]
+} -match glob -result {1 {*gm_id 'nan' is not a finite number*}}
+
+test sizing-table-3 {a table cut short fails} -body {
+    set lines [split [read_text [file join $tables pmos_tt.tsv]] \n]
+    set half [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
+    run_script -tables [tables_with short pmos_tt.tsv $half]
+} -match glob -result {1 {*pmos_tt.tsv*incomplete grid*}}
+
+test sizing-table-4 {a missing table folder fails} -body {
+    run_script -tables [file join $scratch nowhere]
+} -match glob -result {1 {*table folder not found*}}
+
+test sizing-target-1 {a device without a target fails} -body {
+    set file [targets_with nodevice {^\s*XMA .*\n} {}]
+    run_script -targets $file
+} -match glob -result {1 {*XMA: no target*}}
+
+test sizing-target-2 {a signal device without its gm/ID target fails} -body {
+    set file [targets_with nogmid {(XNCP .*)gm_id 18\.5 } {\1}]
+    run_script -targets $file
+} -match glob -result {1 {*XNCP: no target 'gm_id' or 'vgs'*}}
+
+test sizing-target-3 {a mirror without its ratio fails} -body {
+    set file [targets_with noratio {(XT .*XB3 +)ratio 6} {\1}]
+    run_script -targets $file
+} -match glob -result {1 {*XT: no target 'ratio'*}}
+
+test sizing-target-4 {a missing targets file fails} -body {
+    run_script -targets [file join $scratch none.tcl]
+} -match glob -result {1 {*targets file not found*}}
+
+test sizing-target-5 {the compensation targets are required} -body {
+    set file [targets_with nougf {(XCCP .*)ugf 170 } {\1}]
+    run_script -targets $file
+} -match glob -result {1 {*XCCP: no target 'ugf'*}}
+
+test sizing-type-1 {an unknown device type in the targets fails} -body {
+    set file [targets_with nmoz {(XB8 .*type )nmos} {\1nmoz}]
+    run_script -targets $file
+} -match glob -result {1 {*XB8: unknown device type 'nmoz'*}}
+
+test sizing-type-2 {an unknown device type in the netlist fails} -body {
+    run_script -netlist [file join $cases unknown_model.spice]
+} -match glob -result {1 {*unknown device type 'nokit_nmos' of XB1*}}
+
+test sizing-type-3 {a target type that differs from the netlist fails} -body {
+    set file [targets_with swapped {(XMA .*type )nmos} {\1pmos}]
+    run_script -targets $file
+} -match glob -result {1 {*XMA: target type pmos but the netlist has nmos*}}
+
+#------------------------------------------------------------------------------
+# Current balance
+#------------------------------------------------------------------------------
+
+# The check allows 0.1 % between a device and the currents it carries
+foreach {name current expected} {over 10.02 1 within 10.005 0 under 9.98 1} {
+    test sizing-balance-$name "XB5 at $current uA against XB4 at 10 uA" -body {
+        set file [targets_with balance_$name {(XB5 .*current )10 } "\\1$current "]
+        catch {size_ota::currents [size_ota::read_targets $file]}
+    } -result $expected
+}
+
+test sizing-balance-4 {the balance error names both sides} -body {
+    set file [targets_with balance_text {(XB5 .*current )10 } {\112 }]
+    run_script -targets $file
+} -match glob -result {1 {*balance: XB5 carries 12 uA but XB4 add up to 10 uA*}}
+
+#------------------------------------------------------------------------------
+# Least and worst
+#------------------------------------------------------------------------------
+
+test sizing-least-1 {least value, smaller first} -body {
+    size_ota::least {tt 71.2 ff 64.6 ss 77.0}
+} -result {ff 64.6}
+
+test sizing-least-2 {least value, smaller last} -body {
+    size_ota::least {tt 71.2 ss 77.0 ff 64.6}
+} -result {ff 64.6}
+
+test sizing-least-3 {least value, in the other order} -body {
+    list [size_ota::least {a 0.050 b 0.051}] [size_ota::least {a 0.051 b 0.050}]
+} -result {{a 0.050} {b 0.050}}
+
+test sizing-least-4 {least of nothing fails} -body {
+    size_ota::least {}
+} -returnCodes error -match glob -result {*no values*}
+
+test sizing-halve-1 {an odd finger count cannot be halved} -body {
+    set sizes {X2P {type pmos w 140 l 0.25 nf 35} X2N {type pmos w 140 l 0.25 nf 35}}
+    size_ota::halve $sizes {X2P 7e-4 X2N 7e-4 X3P 7e-4 X3N 7e-4}
+} -returnCodes error -match glob -result {*X2P has 35 fingers*}
+
+test sizing-halve-2 {halving takes half the width, fingers and current} -body {
+    set sizes {X2P {type pmos w 144 l 0.25 nf 36} X2N {type pmos w 144 l 0.25 nf 36}}
+    lassign [size_ota::halve $sizes {X2P 7.2e-4 X2N 7.2e-4 X3P 7.2e-4 X3N 7.2e-4}] sizes currents
+    list [dict get $sizes X2P w] [dict get $sizes X2N nf] [dict get $currents X2P] [dict get $currents X3N]
+} -result {72.0 18 0.00036 0.00036}
+
+#------------------------------------------------------------------------------
+# Prediction against the loop bench
+#------------------------------------------------------------------------------
+
+# Predicted tt figures of the committed targets
+proc predicted {} {
+    set targets [size_ota::prepare $size_ota::options]
+    set result [size_ota::size $targets]
+    return [size_ota::predict $targets tt [dict get $result sizes] [dict get $result currents]]
+}
+
+# Loop figures of the schematic at tt from the sign-off bench
+proc simulated {} {
+    if {[info exists ::simulated_figures]} {
+        return $::simulated_figures
+    }
+    set netlist [file join $::root build netlist ota.spice]
+    if {![file isfile $netlist]} {
+        error "no $netlist: run make netlists"
+    }
+    if {[file mtime $netlist] < [file mtime [file join $::root cells ota sizes.tcl]]} {
+        error "$netlist is older than cells/ota/sizes.tcl: run make netlists"
+    }
+    set previous [pwd]
+    cd $::root
+    catch {
+        exec signoff sim signoff/integrator.toml ota_loop --schematic --corner tt -j 1 \
+            --out [file join $::scratch signoff] 2>@1
+    } output
+    cd $previous
+    if {![regexp -line {^ota_loop tt: (.*)$} $output -> line]} {
+        error "no 'ota_loop tt:' line from signoff sim: $output"
+    }
+    set figures [dict create]
+    foreach name {ugf_hz pm_deg} {
+        if {![regexp "(?:^|, )$name=(\[^,\\s]+)" $line -> value] || ![string is double -strict $value]} {
+            error "no $name in '$line'"
+        }
+        dict set figures $name $value
+    }
+    set ::simulated_figures $figures
+    return $figures
+}
+
+test sizing-sim-1 {predicted tt loop unity-gain frequency within 20 % of the bench} -body {
+    set fc [dict get [predicted] fc]
+    set ugf [dict get [simulated] ugf_hz]
+    set error [expr {$fc / $ugf - 1.0}]
+    list [expr {abs($error) <= 0.20}] [format "predicted %.1f MHz, simulated %.1f MHz" \
+        [expr {$fc / 1e6}] [expr {$ugf / 1e6}]]
+} -match glob -result {1 *}
+
+test sizing-sim-2 {predicted tt phase margin within 5 degrees of the bench} -body {
+    set pm [dict get [predicted] pm]
+    set simulated [dict get [simulated] pm_deg]
+    list [expr {abs($pm - $simulated) <= 5.0}] [format "predicted %.1f deg, simulated %.1f deg" \
+        $pm $simulated]
+} -match glob -result {1 *}
+
+file delete -force $scratch
+cleanupTests
