@@ -46,8 +46,8 @@ namespace eval ota {
     # nets of the p half (left) and their n mirrors (right)
     variable mirror {fp fn o1p o1n pp pn outp outn zp zn}
 
-    # second-stage output buses carry about 0.75 mA
-    variable bus_width {outp 1.5 outn 1.5}
+    # buses fed by every drain column carry the second-stage current
+    variable power_bus 2.0
 
     # spacing (um)
     variable gap          0.4
@@ -56,10 +56,9 @@ namespace eval ota {
     variable m3_space     0.21
     variable m2_space     0.24
     variable ring_margin  0.6
-    variable rail_wide    1.0
+    variable rail_wide    2.0
 
     variable rows {}
-    variable units {}
     variable pins {}
     variable m3 {}
     variable m2 {}
@@ -376,7 +375,7 @@ proc ota::row_pins {index} {
             set inst [dict get $u inst]
         }
         set centre [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-        lassign [dict get $spec railrect] -> ry0 -> ry1
+        lassign [dict get $spec railrect] - ry0 - ry1
         add_pin $net $index S [order_near $cands $centre] \
             [expr {($ry0 + $ry1) / 2.0}] m1 [direction $spec $inst S] $inst
     }
@@ -417,7 +416,7 @@ proc ota::m3_free {net x hw lo hi {tag ""}} {
         lassign $item inet ix ihw ilo ihi itag
         if {$ihi < $lo || $ilo > $hi} continue
         if {$inet eq $net && abs($ix - $x) < 1e-6} continue
-        if {$inet eq $net && $tag ne "" && $itag ne "" && [bus_width $net] >= 1.0} {
+        if {$inet eq $net && $tag ne "" && $itag ne "" && [bus_width $net [lindex $tag 0]] >= 1.0} {
             lassign $tag c dir
             lassign $itag ic idir
             if {$c == $ic && $dir ne $idir} continue
@@ -508,12 +507,6 @@ proc ota::choose_drop {p} {
         }
         m3_book $net $x 0.1 $lo $hi $tag
         return $x
-    }
-    if {[info commands ::ota::m2_why] ne ""} {
-        foreach x [dict get $p cands] {
-            m3_why $net $x $lo $hi
-            if {[dict get $p layer] eq "m1"} {m2_why $row $net [stack_pad $x [dict get $p y]]}
-        }
     }
     error "ota layout: no free drop for [dict get $p kind] of [dict get $p owner] (net $net, row $row, columns [dict get $p cands])"
 }
@@ -617,9 +610,14 @@ proc ota::route_trunks {} {
 # Channel tracks
 #------------------------------------------------------------------------------
 
-proc ota::bus_width {net} {
-    variable bus_width
-    if {[dict exists $bus_width $net]} {return [dict get $bus_width $net]}
+proc ota::bus_width {net chan} {
+    variable pins
+    variable power_bus
+    foreach p $pins {
+        if {[dict get $p kind] eq "Dall" && [dict get $p chan] == $chan && [dict get $p net] eq $net} {
+            return $power_bus
+        }
+    }
     return 0.2
 }
 
@@ -647,7 +645,7 @@ proc ota::pack_tracks {} {
             set x0 [expr {$mid - 0.4}]
             set x1 [expr {$mid + 0.4}]
         }
-        dict lappend byc $c [list $net [rivetcells::snap $x0] [rivetcells::snap $x1] [bus_width $net]]
+        dict lappend byc $c [list $net [rivetcells::snap $x0] [rivetcells::snap $x1] [bus_width $net $c]]
     }
     set tracks [dict create]
     dict for {c items} $byc {
@@ -852,7 +850,7 @@ proc ota::draw {} {
         set yp [rivetcells::snap [expr {[lindex $ys $row] + [dict get $p y]}]]
         set net [dict get $p net]
         set yt [dict get $track_y [dict get $p chan] $net]
-        set w [bus_width $net]
+        set w [bus_width $net [dict get $p chan]]
         if {$w >= 1.0} {
             set edge [expr {$w / 2.0 - 0.15}]
             set yt [rivetcells::snap [expr {[dict get $p dir] eq "up" ? $yt - $edge : $yt + $edge}]]
@@ -877,15 +875,17 @@ proc ota::draw {} {
     }
 
     # rails, rings and supplies
-    set rings [draw_rails_and_rings $ys $chan_y]
+    set rings [draw_rails_and_rings $ys]
 
     # labels
     set ports {vdd vss inp inn outp outn ctrl ibias}
     set probes {o1p o1n vcm1 fp fn}
     foreach net [concat $ports $probes] {
         set port [expr {$net in $ports}]
+        # supply labels keep off the spine vias at the strap ends
         if {$net in {vdd vss}} {
-            rivetcells::label $net m2 [dict get $rings $net] $port
+            lassign [dict get $rings $net] x0 y0 x1 y1
+            rivetcells::label $net m2 [rivetcells::r [expr {$x0 + 2.0}] $y0 [expr {$x1 - 2.0}] $y1] $port
             continue
         }
         set rect [label_rect $bus $net]
@@ -992,11 +992,10 @@ proc ota::caps_draw {spec y0} {
 # Rails, rings and supplies
 #------------------------------------------------------------------------------
 
-proc ota::draw_rails_and_rings {ys chan_y} {
+proc ota::draw_rails_and_rings {ys} {
     variable rows
     variable inner
     variable ring_margin
-    variable rail_wide
 
     # band extents
     set bands [dict create]
@@ -1018,7 +1017,6 @@ proc ota::draw_rails_and_rings {ys chan_y} {
     set xring [rivetcells::snap [expr {$inner + $ring_margin + 0.15}]]
     set ring_rects {}
     set nwell_sides {}
-    set top 0
     dict for {band extent} $bands {
         lassign $extent y0 y1
         set kind [band_kind $band]
@@ -1100,9 +1098,18 @@ proc ota::draw_rails_and_rings {ys chan_y} {
         set x [expr {$sign * $xring}]
         rivetcells::paint m3 [rivetcells::r [expr {$x - 0.5}] $sy0 [expr {$x + 0.5}] [expr {$ytop + 0.5}]]
         via_array via2 [rivetcells::r [expr {$x - 0.5}] $sy0 [expr {$x + 0.5}] $sy1]
+        # the ring around the second stage is already tied by the strap
         foreach c $nwell_sides {
             lassign $c cx0 cy0 cx1 cy1
-            foreach yv [list [expr {$cy0 + 1.0}] [expr {($cy0 + $cy1) / 2.0}] [expr {$cy1 - 1.0}]] {
+            if {$cy0 < $sy1 && $cy1 > $sy0} continue
+            set taken {}
+            foreach yv [list [expr {($cy0 + $cy1) / 2.0}] [expr {$cy0 + 1.0}] [expr {$cy1 - 1.0}]] {
+                set clear 1
+                foreach t $taken {
+                    if {abs($t - $yv) < 1.0} {set clear 0}
+                }
+                if {!$clear} continue
+                lappend taken $yv
                 rivetcells::via $x $yv m1 m3 v v h
             }
         }
@@ -1113,8 +1120,6 @@ proc ota::draw_rails_and_rings {ys chan_y} {
 #------------------------------------------------------------------------------
 # Build
 #------------------------------------------------------------------------------
-
-if {[info exists env(OTA_DEBUG)]} {source $env(OTA_DEBUG)}
 
 rivetcells::build ota [file join $root build mag] {
     ota::draw

@@ -70,8 +70,14 @@ proc rivetcells::mos_geom0 {w l nf dummy srail} {
     foreach x $dcols {
         if {abs($x) < abs($xd) - 1e-6} {set xd $x}
     }
+    # gate drop over the source column nearest the centre (clear of the
+    # drain drop's Metal3)
+    set xg [lindex $cols 0]
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        if {abs([lindex $cols $k]) < abs($xg) - 1e-6} {set xg [lindex $cols $k]}
+    }
     dict set g drops [dict create \
-        G [list [lindex [rcenter $strap] 0] $yg] \
+        G [list $xg $yg] \
         S [list $x0 [lindex [rcenter $rail] 1]] \
         D [list $xd 0.000]]
     return $g
@@ -309,6 +315,12 @@ proc rivetcells::rppd {args} {
         set poly [layer_bbox poly [r -$big -$big $big $big]]
         set tp [layer_bbox m1 [r -$big 0 $big $big]]
         set bt [layer_bbox m1 [r -$big -$big $big 0]]
+        # a narrow resistor's end Metal1 is under the area rule (M1.d):
+        # grow it outwards
+        set tp [paint m1 [minarea $tp 0.1 y hi]]
+        set tp [lrange $tp 1 4]
+        set bt [paint m1 [minarea $bt 0.1 y lo]]
+        set bt [lrange $bt 1 4]
         select top cell
         set rawgds [file join $outdir $raw.gds]
         gds write $rawgds

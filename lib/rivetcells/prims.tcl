@@ -111,6 +111,60 @@ proc rivetcells::diffpair {args} {
 
 # ---------------------------------------------------------------- mirror
 
+# x of the even (source) columns of a placed unit
+proc rivetcells::even_cols {u} {
+    set out {}
+    foreach {x -} [dict get $u cols] {lappend out $x}
+    return $out
+}
+
+# the candidate farthest from all taken x (Metal3 tracks need 0.41 um)
+proc rivetcells::far_col {cands taken} {
+    set best ""
+    set bd -1
+    foreach x $cands {
+        set d 1e9
+        foreach t $taken {set d [expr {min($d, abs($x - $t))}]}
+        if {$d > $bd + 1e-6} {set bd $d; set best $x}
+    }
+    if {$bd < 0.41} {
+        error "rivetcells: no free Metal3 track (best $best is $bd um from another); use more fingers or other sizes"
+    }
+    return $best
+}
+
+# A second row whose units sit centred over the units of `below`, with the
+# same keys; units: key -> device; origins on y.
+proc rivetcells::stack_row {below units y} {
+    set placed {}
+    set bb ""
+    foreach u [dict get $below units] {
+        set k [dict get $u key]
+        set pd [place [dict get $units $k] [dict get $u x] $y]
+        dict set pd key $k
+        dict set pd index [dict get $u index]
+        lappend placed $pd
+        set bb [runion $bb [dict get $pd bbox]]
+    }
+    # check that neighbours keep their distance
+    set prev ""
+    foreach u $placed {
+        if {$prev ne ""} {
+            set gap [expr {([dict get $u x] - [abut_hx $u]) - ([dict get $prev x] + [abut_hx $prev])}]
+            if {$gap < 0.4 - 1e-6} {
+                error "rivetcells::stack_row: units overlap ($gap um); widen the row below"
+            }
+        }
+        set prev $u
+    }
+    set wells ""
+    foreach u $placed {
+        if {[dict get $u type] eq "p"} {set wells [runion $wells [well_rect $u]]}
+    }
+    if {$wells ne ""} {paint nwell $wells}
+    return [dict create units $placed bbox $bb]
+}
+
 # Cascode current mirror, two matched rows with dummies:
 #   bottom row: A (input) and B (output) devices, sources on S, gates G1
 #   top row:    C (input cascode) over A, D (output cascode) over B, gates G2
@@ -131,7 +185,12 @@ proc rivetcells::cascode_mirror {args} {
     set devt [mos ${-type} -w ${-wc} -l ${-lc} -nf ${-nfc}]
     set dumt [mos ${-type} -w ${-wc} -l ${-lc} -nf ${-dnf} -dummy 1]
     set pat [list X {*}${-pattern} X]
-    set rowb [row [dict create A $devb B $devb X $dumb] $pat ${-x0} ${-y0} ${-gap}]
+    set hxs {}
+    foreach k $pat {
+        set top [expr {$k eq "X" ? $dumt : $devt}]
+        lappend hxs [abut_hx $top]
+    }
+    set rowb [row [dict create A $devb B $devb X $dumb] $pat ${-x0} ${-y0} ${-gap} $hxs]
     set ua [row_units $rowb A]
     set ub [row_units $rowb B]
     set terms [dict create]
@@ -144,23 +203,38 @@ proc rivetcells::cascode_mirror {args} {
     # top row: its lowest shape pitch above the last channel bus
     set tpat [string map {A C B D} ${-pattern}]
     set yt [expr {$yxb + ${-pitch} - [lindex [dict get $devt bbox] 1]}]
-    set dx [expr {[abut_hx $dumb] - [abut_hx $dumt]}]
-    set rowt [row [dict create C $devt D $devt X $dumt] [list X {*}$tpat X] \
-                  [expr {${-x0} + $dx}] $yt ${-gap}]
-    set uc [row_units $rowt C]
-    set ud [row_units $rowt D]
+    # each cascode centred over its device (the dummies too)
+    set rowt [stack_row $rowb [dict create A $devt B $devt X $dumt] $yt]
+    set uc [row_units $rowt A]
+    set ud [row_units $rowt B]
     dict set terms G2 [list [tjoin [unit_terms [concat $uc $ud] G]]]
-    set terms [tmerge $terms [bus XA $yxa [concat [unit_drops $ua D] [unit_drops $uc S]]]]
-    set terms [tmerge $terms [bus XB $yxb [concat [unit_drops $ub D] [unit_drops $ud S]]]]
+    # Metal3 tracks: bottom drains go up, cascode sources come down (a source
+    # column far from the drain's), the diode link passes both rows
+    set sdrops {}
+    set ddrops {}
+    set diode_x ""
+    foreach lo [dict get $rowb units] hi [dict get $rowt units] {
+        if {[dict get $lo key] eq "X"} continue
+        set xd [lindex [dict get $lo drops D] 0]
+        set xs [far_col [even_cols $hi] [list $xd]]
+        set ys [lindex [dict get $hi drops S] 1]
+        dict lappend sdrops [dict get $lo key] [list $xs $ys m1]
+        dict lappend ddrops [dict get $lo key] [list $xd [lindex [dict get $lo drops D] 1] m2]
+        if {$diode_x eq "" && [dict get $lo key] eq "A"} {
+            set xdt [lindex [dict get $hi drops D] 0]
+            set diode_x [far_col [even_cols $lo] [list $xd $xs $xdt]]
+            set diode_y [lindex [dict get $lo drops G] 1]
+        }
+    }
+    set terms [tmerge $terms [bus XA $yxa [concat [dict get $ddrops A] [dict get $sdrops A]]]]
+    set terms [tmerge $terms [bus XB $yxb [concat [dict get $ddrops B] [dict get $sdrops B]]]]
     lassign [dict get $rowt bbox] tx0 ty0 tx1 ty1
     set yin [expr {$ty1 + ${-pitch} - 0.05}]
     set yout [expr {$yin + ${-pitch}}]
     set inpts [unit_drops $uc D]
     if {${-diode}} {
-        # G1 up to IN on Metal3 at the first A unit's last (source) column
-        set a1 [lindex $ua 0]
-        set xg [lindex [dict get $a1 cols] end]
-        lappend inpts [list $xg [lindex [dict get $a1 drops G] 1] m1]
+        # G1 up to IN on Metal3 over a source column of the first A unit
+        lappend inpts [list $diode_x $diode_y m1]
     }
     set terms [tmerge $terms [bus IN $yin $inpts]]
     set terms [tmerge $terms [bus OUT $yout [unit_drops $ud D]]]

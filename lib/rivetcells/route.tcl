@@ -126,10 +126,11 @@ proc rivetcells::abut_hx {dev} {
 
 # Place a row of devices.  units: dict key -> device (from mos); pattern:
 # list of keys, left to right.  Origins on y; the row starts at x0 with
-# `gap` between the diffusion (or dummy link) edges.  Returns a dict:
+# `gap` between the diffusion (or dummy link) edges; hxs: optional list of
+# minimum half widths per position (for a row stacked on it).  Returns a dict:
 #   units: list of placed devices (each with key and index)
 #   bbox, and by key: list of indices
-proc rivetcells::row {units pattern x0 y {gap 0.4}} {
+proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
     set x $x0
     set placed {}
     set bb ""
@@ -137,6 +138,8 @@ proc rivetcells::row {units pattern x0 y {gap 0.4}} {
     foreach k $pattern {
         set dev [dict get $units $k]
         set hx [abut_hx $dev]
+        # a slot as wide as the widest unit stacked at this position
+        if {[llength $hxs] > $i} {set hx [expr {max($hx, [lindex $hxs $i])}]}
         set cx [expr {$x + $hx}]
         set pd [place $dev $cx $y]
         dict set pd key $k
@@ -146,7 +149,25 @@ proc rivetcells::row {units pattern x0 y {gap 0.4}} {
         set x [expr {$cx + $hx + $gap}]
         incr i
     }
+    # one n-well over a PMOS row (each unit's own well is 0.31 um around its
+    # diffusion; separate wells would be too close, NW.b1)
+    set wells ""
+    foreach u $placed {
+        if {[dict get $u type] eq "p"} {
+            set wells [runion $wells [well_rect $u]]
+        }
+    }
+    if {$wells ne ""} {paint nwell $wells}
     return [dict create units $placed bbox $bb]
+}
+
+# n-well rectangle of a placed PMOS unit: 0.31 um around its diffusion
+proc rivetcells::well_rect {u} {
+    set hx [expr {[dict get $u nf]*[dict get $u p]/2.0 + 0.15 + 0.31}]
+    set hy [expr {[dict get $u w]/2.0 + 0.31}]
+    set x [dict get $u x]
+    set y [expr {[dict get $u y] + [mos_dy]}]
+    return [r [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
 }
 
 # the placed units of a row with a given key (or keys)
