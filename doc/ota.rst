@@ -41,3 +41,117 @@ The OTA has the pins below.
    * - ibias
      - input
      - 20 uA bias current sunk by the OTA
+
+3. Layout
+=========
+
+The layout is drawn by cells/ota/layout.tcl from the rivetcells library and measures 84.8 um by 89.1 um (7566 um2). Every row is mirrored about one vertical axis, with the p side on the left and the n side on the right, and dummies at the row ends. From the bottom, the rows hold the second-stage loads X3P/X3N, the second-stage devices X2P/X2N in their own n-well ring, the two Miller branches, the cascode sources and PMOS cascodes with the sense devices in an n-well ring, the NMOS cascodes with the common-mode mirror and the NMOS bias, the folding sinks, and finally the input pair with the tail and the PMOS bias in an n-well ring. The input pair is interdigitated as ABAB|BABA in 2-finger units, with the tail split into halves on either side. A substrate ring on vss surrounds the cell.
+
+All ports are labelled on Metal2 in the top cell. The inner nets o1p, o1n, vcm1, fp and fn are labelled there as well, so that the benches find them under a layout fault.
+
+4. Results
+==========
+
+4.1 Sign-off
+------------
+
+The figures below come from ``signoff run signoff/integrator.toml`` at commit 75777fb, on the netlist that signoff extracted from the layout (Magic, wiring capacitance), at the three corners of the specification. The kit's DRC deck, LVS with sizes and extraction pass on the OTA. The rows are the project's own, with the integrator's limits applied to the OTA in the bench's phase-2 network (benches/ota_loop.tcl and benches/ota_op.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Least margin
+   * - Loop gain at 1 kHz
+     - at least 60 dB
+     - 70.6 dB
+     - 67.4 dB
+     - 73.9 dB
+     - 7.4 dB (ss)
+   * - Phase margin
+     - at least 60 deg
+     - 69.4 deg
+     - 74.8 deg
+     - 62.8 deg
+     - 2.8 deg (ff)
+   * - Lowest loop gain over -0.5 V to +0.5 V
+     - at least 54 dB
+     - 69.3 dB
+     - 64.7 dB
+     - 73.0 dB
+     - 10.7 dB (ss)
+   * - Loop sign at 1 kHz
+     - negative feedback
+     - yes
+     - yes
+     - yes
+     -
+   * - First-stage common-mode loop phase margin
+     - at least 45 deg
+     - 50.4 deg
+     - 54.6 deg
+     - 45.8 deg
+     - 0.8 deg (ff)
+   * - First-stage common-mode loop sign at 1 kHz
+     - negative feedback
+     - yes
+     - yes
+     - yes
+     -
+   * - Largest common-mode return ratio at the inputs
+     - at most 1
+     - 0.092
+     - 0.096
+     - 0.111
+     - 0.889 (ff)
+   * - Least Vds minus Vdsat
+     - at least 50 mV
+     - 58.5 mV
+     - 52.3 mV
+     - 56.3 mV
+     - 2.3 mV (ss)
+   * - Supply current
+     - at most 2.0 mA
+     - 1.81 mA
+     - 1.82 mA
+     - 1.78 mA
+     - 0.18 mA (ss)
+
+The same run gives a loop crossover of 165 MHz at tt, 128 MHz at ss and 216 MHz at ff, and a first-stage common-mode loop gain of 42.5 dB to 47.3 dB. The planted fault stage2_half (X2P and X2N halved) is caught: its phase margin is 51.3 deg at ff.
+
+The phase margin at ff, the common-mode loop margin at ff and the headroom at ss are the thin rows. The loop crossover at ss is below the 230 MHz that the integrator's settling budget assumes, which the design review keeps open as case D2.
+
+4.2 Sizing prediction
+---------------------
+
+sizing/size_ota.tcl predicts the loop crossover and phase margin from the gm/ID tables. tests/sizing_ota.test compares its tt prediction with ota_loop on the schematic netlist (``signoff sim signoff/integrator.toml ota_loop --schematic --corner tt``). The values below are from that comparison and the script's printout at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover, predicted
+     - Crossover, simulated
+     - Phase margin, predicted
+     - Phase margin, simulated
+   * - tt
+     - 166 MHz
+     - 166 MHz
+     - 72.8 deg
+     - 71.2 deg
+   * - ss
+     - 136 MHz
+     - 130 MHz
+     - 75.5 deg
+     - 76.6 deg
+   * - ff
+     - 210 MHz
+     - 217 MHz
+     - 69.1 deg
+     - 64.4 deg
+
+The script's operating-point margins are less reliable. It predicts 2 mV for XB4 at ss where the simulation gives 52 mV, because XB5 is a single 1.1 um finger and the tables hold a 5 um device, and it predicts 68 mV to 79 mV for the folding sinks where the simulation gives about 57 mV, because the simulated sink current is 114 uA rather than 100 uA.

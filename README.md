@@ -8,6 +8,14 @@ The first block is the input integrator of the MASH first stage. It is a fully d
 
 The primitives are an interdigitated and a common-centroid differential pair, a cascode mirror, a unit-capacitor array with dummies, transmission-gate switches, and substrate and n-well guard rings. Each is generated at three sizes.
 
+The blocks built so far are listed below, each with its datasheet.
+
+| block | state                                                                        | datasheet |
+|-------|------------------------------------------------------------------------------|-----------|
+| OTA   | layout clean in DRC and LVS, every own row met after extraction at tt, ss, ff | doc/ota.rst |
+
+Everything that is not met or not built yet stands on the pending list, signoff/pending.
+
 ## 2. Release plan
 
 The blocks are released in the order below.
