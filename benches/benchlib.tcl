@@ -330,3 +330,46 @@ proc benchlib::read_complex {path} {
     if {![llength $rows]} { error "$path holds no data" }
     return $rows
 }
+
+#------------------------------------------------------------------------------
+# Primitive benches
+#------------------------------------------------------------------------------
+
+# The greatest value of a dict of label -> value, as {label value}
+proc benchlib::greatest {values} {
+    if {![dict size $values]} { error "no values to choose from" }
+    set best ""
+    dict for {label value} $values {
+        if {![is_number $value]} { error "value for $label is not a number: $value" }
+        if {$best eq "" || $value > [lindex $best 1]} { set best [list $label $value] }
+    }
+    return $best
+}
+
+# The bench nodes for an instance of cell, in the order of its ports. wiring
+# maps each pin to its node; pin names match without regard to case, and a
+# pin on either side that the other lacks fails.
+proc benchlib::instance_nodes {text cell wiring} {
+    set ports [dict get [subckt $text $cell] ports]
+    set pins [dict create]
+    dict for {pin node} $wiring { dict set pins [string tolower $pin] $node }
+
+    set nodes {}
+    foreach port $ports {
+        set key [string tolower $port]
+        if {![dict exists $pins $key]} { error "pin $port of $cell has no node in the bench" }
+        lappend nodes [dict get $pins $key]
+        dict unset pins $key
+    }
+    if {[dict size $pins]} { error "$cell has no pin [join [dict keys $pins] {, }]" }
+    return $nodes
+}
+
+# 100 |measured/nominal - 1|
+proc benchlib::ratio_error_pct {measured nominal} {
+    foreach value [list $measured $nominal] {
+        if {![is_number $value]} { error "ratio value is not a number: $value" }
+    }
+    if {$nominal == 0} { error "nominal ratio is zero" }
+    return [expr {100.0*abs($measured/double($nominal) - 1.0)}]
+}

@@ -3,12 +3,16 @@
 #------------------------------------------------------------------------------
 
 set folder [file dirname [file normalize [info script]]]
-if {$argc > 1} {
-    puts stderr "usage: tclsh all.tcl ?folder?"
+if {$argc > 2} {
+    puts stderr "usage: tclsh all.tcl ?folder? ?pending?"
     exit 2
 }
-if {$argc == 1} {
+if {$argc >= 1} {
     set folder [file normalize [lindex $argv 0]]
+}
+set pending [file join $folder .. signoff pending]
+if {$argc == 2} {
+    set pending [file normalize [lindex $argv 1]]
 }
 
 # A test file that hangs is stopped and counted as failed
@@ -48,6 +52,38 @@ proc problem {status} {
 }
 
 #------------------------------------------------------------------------------
+# Listed misses
+#------------------------------------------------------------------------------
+
+# A failing case that stands on the pending list as rivetcells:miss:FILE/TEST
+# (FILE without .test) is reported as a listed miss and does not fail the run.
+# A listed case that passes or no longer exists fails, so that its row is
+# removed.
+proc listed_misses {pending} {
+    set misses {}
+    if {![file exists $pending]} { return $misses }
+    set handle [open $pending]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp {^rivetcells:miss:(\S+)} $line -> key]} {
+            if {![regexp {^[^/]+/[^/]+$} $key]} {
+                error "$pending: miss row '$key' is not FILE/TEST"
+            }
+            lappend misses $key
+        }
+    }
+    return $misses
+}
+
+if {[catch {listed_misses $pending} misses]} {
+    puts $misses
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set missed {}
+
+#------------------------------------------------------------------------------
 # tcltest files
 #------------------------------------------------------------------------------
 
@@ -66,6 +102,8 @@ proc run_tcltest {file} {
         dict incr result skipped $skipped
         dict incr result failed $failed
     }
+
+    dict set result names [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
 
     if {$status != 0 && [dict get $result failed] == 0} {
         dict incr result failed
@@ -144,6 +182,17 @@ foreach file $files {
         set result [run_unittest $file]
     }
 
+    # Failures that stand on the pending list
+    set stem [file rootname [file tail $file]]
+    if {[dict exists $result names]} {
+        foreach {line name} [dict get $result names] {
+            if {"$stem/$name" in $misses && [dict get $result failed] > 0} {
+                dict incr result failed -1
+                lappend missed "$stem/$name"
+            }
+        }
+    }
+
     if {[dict get $result failed] > 0} {
         puts [string trimright [dict get $result output]]
     }
@@ -168,6 +217,16 @@ if {![file isdirectory $folder]} {
 } elseif {[llength $files] == 0} {
     puts "no test file in $folder"
 }
+foreach key $misses {
+    if {$key ni $missed} {
+        puts "listed miss $key did not fail: remove its row from the pending list"
+        dict incr totals failed
+    }
+}
+if {[llength $missed]} {
+    puts "listed misses: [join $missed {, }]"
+}
+
 set closing "[dict get $totals passed] passed, [dict get $totals failed] failed"
 if {[dict get $totals skipped] > 0} {
     append closing ", [dict get $totals skipped] skipped"

@@ -10,9 +10,11 @@ set runner [file join $here all.tcl]
 set cases  [file join $here cases runner]
 
 # Exit status and closing line of one runner call
-proc run_folder {folder} {
+proc run_folder {folder {pending ""}} {
     set status 0
-    if {[catch {exec [info nameofexecutable] $::runner $folder 2>@1} output options]} {
+    set command [list [info nameofexecutable] $::runner $folder]
+    if {$pending ne ""} { lappend command $pending }
+    if {[catch {exec {*}$command 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
         regsub {\n?child process exited abnormally$} $output "" output
     }
@@ -67,5 +69,25 @@ test runner-2.4 {missing folder fails} -body {
 test runner-2.5 {fixture folders are not searched} -body {
     run_folder [file join $here cases]
 } -result {1 {0 passed, 0 failed}}
+
+#------------------------------------------------------------------------------
+# Listed misses
+#------------------------------------------------------------------------------
+
+test runner-3.1 {a failing case on the pending list does not fail the run} -body {
+    run_folder [file join $cases fail] [file join $cases pending listed]
+} -result {0 {1 passed, 0 failed}}
+
+test runner-3.2 {a listed case that passes fails the run} -body {
+    run_folder [file join $cases fail] [file join $cases pending stale]
+} -result {1 {1 passed, 1 failed}}
+
+test runner-3.3 {a miss row without a file part fails the run} -body {
+    run_folder [file join $cases fail] [file join $cases pending garbled]
+} -result {1 {0 passed, 1 failed}}
+
+test runner-3.4 {an unlisted failure still fails the run} -body {
+    run_folder [file join $cases mixed] [file join $cases pending listed]
+} -result {1 {2 passed, 1 failed}}
 
 cleanupTests

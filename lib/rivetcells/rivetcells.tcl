@@ -17,7 +17,7 @@ namespace eval rivetcells {
     variable made [dict create]
 }
 
-foreach f {geom.tcl devices.tcl route.tcl prims.tcl} {
+foreach f {geom.tcl devices.tcl route.tcl prims.tcl switches.tcl caparray.tcl} {
     source [file join $rivetcells::libdir $f]
 }
 unset f

@@ -141,7 +141,7 @@ proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
         # a slot as wide as the widest unit stacked at this position
         if {[llength $hxs] > $i} {set hx [expr {max($hx, [lindex $hxs $i])}]}
         set cx [expr {$x + $hx}]
-        set pd [place $dev $cx $y]
+        set pd [place $dev $cx $y [expr {$k eq "X" ? "DUMMY" : $k}]_$i]
         dict set pd key $k
         dict set pd index $i
         lappend placed $pd
