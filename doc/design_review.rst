@@ -37,7 +37,7 @@ The table below lists every failing case found in the design review of the integ
      - Both agreement ratios carried the extracted wiring ratio error, so a loop gain doubled (1.27) or halved (0.89) passed and a correct design failed at +0.033 % wiring error.
      - high
      - Both errors are measured against the extracted charge-transfer ratio a_ext, and the prediction uses the trajectory-weighted loop gain T_eff. The agreement bench runs its own 4-term fit at fclk/10. The summing nodes are shielded from input, reference and C1 bottom-plate nets.
-     - Not built yet. Synthetic cases with wiring errors of -0.10 %, 0 and +0.033 % are run with the correct path, T doubled, T halved and a flipped sign. Only the correct path may land in 0.67 to 1.5.
+     - Not built yet for the agreement bench. The shielding half is in place: the extracted capacitor array couples its summing nodes by 0.011 fF to 0.022 fF to the other side's bottom plates (signoff/primitives.toml, caparray). The synthetic cases with wiring errors of -0.10 %, 0 and +0.033 %, run with the correct path, T doubled, T halved and a flipped sign, come with the agreement bench.
    * - R6
      - The summing nodes float at the DC operating point, so any OTA offset above 0.13 mV clips the output and almost every Monte Carlo sample fails.
      - high
@@ -57,7 +57,7 @@ The table below lists every failing case found in the design review of the integ
      - C1 and C2 netlisted as one instance each (m = 6 and m = 12) raise 3 sigma of a to 0.30 % and the gain-error budget to 0.55 %.
      - medium
      - Every unit is its own cap_cmim instance (10 um by 10 um, m = 1) in schematic and layout. The mismatch budget is 0.125 %.
-     - Not built yet. An own test counts the cap_cmim instances of the extracted integrator and fails on m above 1 or a merged unit. A 40-sample run of the array alone must give a sigma of C1/C2 of 0.050 % within 25 %.
+     - tests/caparray_count.test counts the cap_cmim instances of the extracted array and fails on m above 1, a merged unit or a wrong group count. The rows caparray_mismatch_p and caparray_mismatch_n of signoff/primitives.toml run the array alone over 40 samples and read 0.046 % and 0.050 %, inside 0.050 % within 25 %. The count on the extracted integrator comes with the integrator.
    * - R10
      - Halving the second-stage input device lowers the phase margin by only 5 to 8 degrees, and a bench that finds inner nets by schematic name ends in an error under the layout fault.
      - medium
