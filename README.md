@@ -10,9 +10,12 @@ The primitives are an interdigitated and a common-centroid differential pair, a 
 
 The blocks built so far are listed below, each with its datasheet.
 
-| block | state                                                                        | datasheet |
-|-------|------------------------------------------------------------------------------|-----------|
-| OTA   | layout clean in DRC and LVS, every own row met after extraction at tt, ss, ff | doc/ota.rst |
+| block      | state                                                                                   | datasheet          |
+|------------|-----------------------------------------------------------------------------------------|--------------------|
+| OTA        | layout clean in DRC and LVS, every own row met after extraction at tt, ss and ff         | doc/ota.rst        |
+| primitives | eight test cells clean in DRC and LVS, both locked rows and the own rows met (SIGNOFF PASS) | doc/primitives.rst |
+
+The OTA's schematic is drawn in xschem (cells/ota/ota.sch). The primitive test cells and the capacitor array have SPICE netlists as their schematics for now, and the benches are ngspice decks run by Tcl scripts in benches/, not xschem testbenches.
 
 Everything that is not met or not built yet stands on the pending list, signoff/pending.
 
