@@ -412,7 +412,7 @@ proc size_ota::point {entry corner bias vds {guess ""}} {
 # Node voltages from the bias plan, iterated until Vds and body bias settle.
 # biases holds the bias of every MOS device, where {follow REF} takes the
 # density of REF from the same pass.
-proc size_ota::solve {targets corner biases} {
+proc size_ota::solve {targets corner biases {vod 0.0}} {
     variable instances
     variable supply
     variable ground
@@ -422,7 +422,9 @@ proc size_ota::solve {targets corner biases} {
     set vdd [dict get $targets corners $corner vdd]
     set fixed [dict create $supply $vdd $ground 0.0]
     foreach node $inputs  { dict set fixed $node [dict get $targets vcmi] }
-    foreach node $outputs { dict set fixed $node [expr {$vdd / 2.0}] }
+    lassign $outputs positive negative
+    dict set fixed $positive [expr {($vdd + $vod) / 2.0}]
+    dict set fixed $negative [expr {($vdd - $vod) / 2.0}]
 
     set voltages $fixed
     dict for {node device} [dict get $targets nodes] {
@@ -657,7 +659,7 @@ proc size_ota::resistance {targets corner w l} {
 #------------------------------------------------------------------------------
 
 # Operating point with the sizes given and the loop figures
-proc size_ota::predict {targets corner sizes currents} {
+proc size_ota::predict {targets corner sizes currents {vod 0.0}} {
     variable instances
     variable roles
     variable supply
@@ -675,7 +677,7 @@ proc size_ota::predict {targets corner sizes currents} {
             dict set biases $device [list density $density]
         }
     }
-    set state [solve $targets $corner $biases]
+    set state [solve $targets $corner $biases $vod]
     set points [dict get $state points]
 
     foreach {name device} $roles {
@@ -948,6 +950,18 @@ proc size_ota::run {arguments} {
         set prediction [predict $targets $corner $sizes $currents]
         set faulted [predict $targets $corner $halved_sizes $halved_currents]
         lassign [report_corner $targets $corner $prediction $faulted] device margin
+
+        # Output swing moves only the second stage to first order
+        set swing [dict create "$device at 0 V" $margin]
+        foreach vod {-0.5 0.5} {
+            set points [dict get [predict $targets $corner $sizes $currents $vod] points]
+            set margins [dict create]
+            dict for {name point} $points { dict set margins $name [dict get $point margin] }
+            lassign [least $margins] name value
+            puts [format "  least margin at %+.1f V out: %s %.0f mV" $vod $name [expr {$value * 1e3}]]
+            dict set swing "$name at $vod V" $value
+        }
+        lassign [least $swing] device margin
         dict set summary $corner [dict create fc [dict get $prediction fc] pm [dict get $prediction pm] \
             halved [dict get $faulted pm] idd [dict get $prediction idd] device $device margin $margin]
     }

@@ -257,6 +257,21 @@ proc predicted {} {
     return [size_ota::predict $targets tt [dict get $result sizes] [dict get $result currents]]
 }
 
+test swing-sense {a rising differential output raises X3P's margin and lowers X2P's} -body {
+    set targets [size_ota::prepare $size_ota::options]
+    set result [size_ota::size $targets]
+    set margins {}
+    set drains {}
+    foreach vod {-0.5 0.0 0.5} {
+        set points [dict get [size_ota::predict $targets tt [dict get $result sizes] [dict get $result currents] $vod] points]
+        lappend margins [dict get $points X3P margin] [dict get $points X2P margin]
+        lappend drains [dict get $points X3P vds]
+    }
+    lassign $margins x3_low x2_low x3_mid x2_mid x3_high x2_high
+    list [expr {$x3_low < $x3_mid && $x3_mid < $x3_high}] [expr {$x2_low > $x2_mid && $x2_mid > $x2_high}] \
+         [expr {abs(([lindex $drains 2] - [lindex $drains 0]) - 0.5) < 1e-9}]
+} -result {1 1 1}
+
 # Loop figures of the schematic at tt from the sign-off bench
 proc simulated {} {
     if {[info exists ::simulated_figures]} {
