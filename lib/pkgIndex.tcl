@@ -1,2 +1,4 @@
-# rivetcells: Magic Tcl layout library for IHP SG13G2
+#------------------------------------------------------------------------------
+# pkgIndex.tcl    Package index of the rivetcells library
+#------------------------------------------------------------------------------
 package ifneeded rivetcells 0.1 [list source [file join $dir rivetcells rivetcells.tcl]]

@@ -1,10 +1,16 @@
-# tcltest for the pure-Tcl parts of lib/rivetcells (no Magic needed):
-#   tclsh tests/lib_geom.test
+#------------------------------------------------------------------------------
+# lib_geom.test    Layout library geometry without Magic
+#------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require rivetcells
+
+#------------------------------------------------------------------------------
+# Rectangles
+#------------------------------------------------------------------------------
 
 test snap-1 {snap to 5 nm, no float noise} {
     list [rivetcells::snap 0.1234] [rivetcells::snap -0.0001] [rivetcells::snap 1.0026]
@@ -28,6 +34,10 @@ test minarea-2 {large enough rectangles are unchanged} {
     rivetcells::minarea {0 0 1 1} 0.144 x
 } {0.000 0.000 1.000 1.000}
 
+#------------------------------------------------------------------------------
+# Terminals
+#------------------------------------------------------------------------------
+
 test terms-1 {tmove, tmerge, trename, tbbox} {
     set t [dict create G {{m1 0 0 1 1}} S {{m1 0 -2 1 -1}}]
     set m [rivetcells::tmove $t 1 1]
@@ -35,6 +45,10 @@ test terms-1 {tmove, tmerge, trename, tbbox} {
     list [dict get $m G] [llength [dict get $u G]] \
         [dict keys [rivetcells::trename $t {G IN} x_]] [rivetcells::tbbox $t]
 } {{{m1 1.000 1.000 2.000 2.000}} 2 {IN x_S} {0.000 -2.000 1.000 1.000}}
+
+#------------------------------------------------------------------------------
+# MOS units
+#------------------------------------------------------------------------------
 
 test mos-1 {column pitch l+0.38, sources on even columns at the ends} {
     set g [rivetcells::mos_geom 2.0 0.5 2 0 0.26]
@@ -70,6 +84,10 @@ test mos-5 {a dummy has one rail and side links, no drain rail} {
     list [dict exists $g drail] [llength [dict get $g links]]
 } {0 2}
 
+#------------------------------------------------------------------------------
+# Guard rings
+#------------------------------------------------------------------------------
+
 test ring-1 {ring centre line leaves margin plus half the tap} {
     rivetcells::ring_centre {0 0 4 2} 0.5
 } {-0.650 -0.650 4.650 2.650}
@@ -84,6 +102,10 @@ test ring-2 {the four Metal1 sides form a closed loop} {
     }
     set ok
 } 1
+
+#------------------------------------------------------------------------------
+# Tracks and options
+#------------------------------------------------------------------------------
 
 test far-1 {far_col picks the free track, and refuses a crowded one} {
     list [rivetcells::far_col {-0.88 0.88} {0.0 -0.88}] \

@@ -1,7 +1,7 @@
-# prim_capres: Miller compensation branch, a MIM capacitor (cap_cmim) in
-# series with a p+ poly resistor (rppd): A -||- X -/\/\- B.
-# Build from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cells/prim_capres/layout.tcl
+#------------------------------------------------------------------------------
+# layout.tcl    Miller branch, MIM capacitor in series with rppd
+#------------------------------------------------------------------------------
+
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root lib]
 package require rivetcells
@@ -11,10 +11,12 @@ rivetcells::build prim_capres [file join $root build mag] {
     lassign [dict get $c bbox] cx0 cy0 cx1 cy1
     set rdev [rppd -w 1.0 -l 4.0]
     set res [place $rdev [expr {$cx1 + 2.5}] 0]
-    # bottom plate (Metal5) to the resistor's top end (Metal1)
+
+    # Bottom plate to resistor top
     lassign [rcenter [trect [lindex [dict get $res terms P] 0]]] px py
     via $px $py m1 m5 h h h
     wire m5 [expr {$cx1 - 0.5}] $py $px $py 0.6
+
     label_ports [tmerge [trename [dict get $c terms] {T A B X}] \
                         [trename [dict get $res terms] {N B}]] {A B}
 }

@@ -1,6 +1,9 @@
-* prim_diffpair: PMOS common-centroid differential pair (ABBA, 2 units of
-* 2 fingers each side, w=2u per finger), dummies tied to the well B
+*------------------------------------------------------------------------------
+* prim_diffpair.spice    PMOS common-centroid differential pair
+*------------------------------------------------------------------------------
 .subckt prim_diffpair DA DB GA GB S B
+* Each side is two layout units of two 2 um fingers. The dummies are tied
+* to the well (B) and are not listed.
 XMA DA GA S B sg13_lv_pmos w=8u l=0.5u ng=4 m=1
 XMB DB GB S B sg13_lv_pmos w=8u l=0.5u ng=4 m=1
 .ends

@@ -1,14 +1,13 @@
-# prim_nwring: n-well guard ring (n+ tap in n-well, closed Metal1 loop, the
-# enclosed area in the same n-well) sized from the enclosed area (one device).
-# Build from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cells/prim_nwring/layout.tcl
+#------------------------------------------------------------------------------
+# layout.tcl    N-well guard ring around one pMOS
+#------------------------------------------------------------------------------
+
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root lib]
 package require rivetcells
 
 rivetcells::build prim_nwring [file join $root build mag] {
-    # a ring around an area: here one pMOS unit (w=1u x 2 fingers), so
-    # that the cell holds a device for LVS
+    # A pMOS unit is placed inside the ring to give LVS a device to compare
     set m [place [mos p -w 1.0 -l 0.5 -nf 2] 0 0]
     set ring [nwell_ring [dict get $m bbox] B]
     label_ports [tmerge [dict get $m terms] [dict get $ring terms]] {D G S B}

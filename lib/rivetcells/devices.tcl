@@ -1,25 +1,20 @@
-# devices.tcl: device cells drawn by the kit's generators, strapped by the
-# library, and placed as subcells.
-#
-# A MOS unit is its own cell (one per size), drawn by sg13g2::sg13_lv_nmos_draw
-# or sg13_lv_pmos_draw with no vias, no ports and no guard ring, centred on
-# the origin.  The library then straps it:
-#   G  Metal1 strap over the top poly contacts of all fingers
-#   S  even diffusion columns run down on Metal1 to a source rail below
-#   D  odd diffusion columns get Via1 and a Metal2 rail across the middle
-# A dummy (-dummy 1) ties every column and the gate to one Metal1 rail, B.
+#------------------------------------------------------------------------------
+# devices.tcl    MOS, MIM capacitor and rppd device cells
+#------------------------------------------------------------------------------
 
 namespace eval rivetcells {}
 
-# name-safe number: 0.5 -> 0p5
+# Name-safe number (0.5 becomes 0p5)
 proc rivetcells::numtag {v} {
     set s [string trimright [string trimright [format %.3f $v] 0] .]
     return [string map {. p - m} $s]
 }
 
-# Column geometry of a MOS unit, pure Tcl (testable without Magic).
-# Returns a dict: p (finger pitch), cols (x of each diffusion column),
-# yg (gate contact centre), and the library's terminal rectangles.
+#------------------------------------------------------------------------------
+# MOS geometry
+#------------------------------------------------------------------------------
+
+# Columns and straps of a MOS unit
 proc rivetcells::mos_geom0 {w l nf dummy srail} {
     set p [expr {$l + 0.38}]
     set cols {}
@@ -30,19 +25,22 @@ proc rivetcells::mos_geom0 {w l nf dummy srail} {
     set x0 [lindex $cols 0]
     set xn [lindex $cols end]
     set yg [snap [expr {$hw + 0.22}]]
-    # gate strap: 0.21 high so that a Via1 fits with 0.01 of Metal1 around
+    # The gate strap is 0.21 um high so that a Via1 fits with 0.01 um of
+    # Metal1 around it.
     set strap [r $x0 [expr {$hw+0.115}] $xn [expr {$hw+0.325}]]
-    # source rail
+    # Source rail
     set ry1 [expr {-$hw - 0.15}]
     set ry0 [expr {$ry1 - $srail}]
     set rail [r [expr {$x0-0.13}] $ry0 [expr {$xn+0.13}] $ry1]
     set g [dict create p [snap $p] cols $cols yg $yg strap $strap rail $rail]
-    # columns: M1 of the contacts
+    # Metal1 of the contact columns
     set colrects {}
     foreach x $cols {
         lappend colrects [r [expr {$x-0.13}] [expr {-$hw+0.07}] [expr {$x+0.13}] [expr {$hw-0.07}]]
     }
     dict set g colrects $colrects
+
+    # A dummy ties the strap to the rail by side links
     if {$dummy} {
         set lx0 [expr {$x0 - 0.53}]
         set lx1 [expr {$xn + 0.53}]
@@ -53,7 +51,8 @@ proc rivetcells::mos_geom0 {w l nf dummy srail} {
             [r [expr {$lx1-0.2}] $ry0 $lx1 [expr {$hw+0.325}]]]
         return $g
     }
-    # drain: odd columns, Via1 and a Metal2 rail
+
+    # Drain on odd columns and Metal2
     set dcols {}
     for {set k 1} {$k <= $nf} {incr k 2} {lappend dcols [lindex $cols $k]}
     set vy [expr {$hw - 0.12}]
@@ -65,13 +64,14 @@ proc rivetcells::mos_geom0 {w l nf dummy srail} {
     set drail [minarea $drail 0.15 x lo]
     dict set g dvias $vias
     dict set g drail $drail
-    # drop points: where a parent may put a via stack on each terminal
+
+    # Drop points for via stacks
     set xd [lindex $dcols 0]
     foreach x $dcols {
         if {abs($x) < abs($xd) - 1e-6} {set xd $x}
     }
-    # gate drop over the source column nearest the centre (clear of the
-    # drain drop's Metal3)
+    # The gate drop goes over the source column nearest the centre, to keep
+    # its Metal3 clear of the drain drop.
     set xg [lindex $cols 0]
     for {set k 0} {$k <= $nf} {incr k 2} {
         if {abs([lindex $cols $k]) < abs($xg) - 1e-6} {set xg [lindex $cols $k]}
@@ -83,14 +83,14 @@ proc rivetcells::mos_geom0 {w l nf dummy srail} {
     return $g
 }
 
-# The generator centres the bounding box of the device, which has the poly
-# contact on top only (0.37 um above the diffusion) and 0.18 um of poly
-# below: the diffusion centre lies mos_dy below the origin.
+# The generator centres the device's bounding box, but the poly contact is
+# on top only (0.37 um above the diffusion, against 0.18 um of poly below).
+# The diffusion centre therefore lies 0.095 um below the origin.
 proc rivetcells::mos_dy {} {
     return -0.095
 }
 
-# geometry of mos_geom0 in cell coordinates (moved by mos_dy)
+# Unit geometry in cell coordinates
 proc rivetcells::mos_geom {w l nf dummy srail} {
     set g [mos_geom0 $w $l $nf $dummy $srail]
     set dy [mos_dy]
@@ -116,10 +116,11 @@ proc rivetcells::mos_geom {w l nf dummy srail} {
     return $g
 }
 
-# Create (once) a MOS unit cell and return its description:
-#   cell, type, w, l, nf, dummy, bbox, terms (G S D, or B for a dummy),
-#   drops (preferred via points for G S D), cols, p
-# options: -w (per finger) -l -nf -dummy 0|1 -srail (source rail height)
+#------------------------------------------------------------------------------
+# MOS unit cells
+#------------------------------------------------------------------------------
+
+# MOS unit cell, made once per size
 proc rivetcells::mos {type args} {
     variable made
     set o [dict merge {-w 1.0 -l 0.5 -nf 1 -dummy 0 -srail 0.26} $args]
@@ -131,6 +132,8 @@ proc rivetcells::mos {type args} {
     if {abs($w/0.01 - round($w/0.01)) > 1e-6 || abs($l/0.01 - round($l/0.01)) > 1e-6} {
         error "rivetcells::mos: w and l must be multiples of 10 nm"
     }
+
+    # Cell name
     set cell "rc_${type}mos_w[numtag $w]_l[numtag $l]_nf$nf"
     if {$dummy} {append cell _dum}
     if {$srail != 0.26} {append cell _s[numtag $srail]}
@@ -144,6 +147,8 @@ proc rivetcells::mos {type args} {
         dict set p l $l
         dict set p nf $nf
         dict set p m 1
+
+        # Bare device from the kit generator, without vias, ports or ring
         dict set p guard 0
         dict set p viasrc 0
         dict set p viadrn 0
@@ -156,13 +161,19 @@ proc rivetcells::mos {type args} {
         sg13g2::sg13_lv_${type}mos_draw $p
         select top cell
         set top [lindex [box values] 3]
+
+        # The straps assume the generator's offset (mos_dy), so a device
+        # drawn at another height is refused.
         set want [expr {$w/2.0 + 0.37 + [mos_dy]}]
         if {abs($top - $want) > 0.003} {
             error "rivetcells::mos: generator drew the device $top high, expected $want"
         }
-        # straps
+
+        # Gate strap and source rail
         paint m1 [dict get $g strap]
         paint m1 [dict get $g rail]
+
+        # Source columns down to the rail, every column on a dummy
         set k 0
         set hw [expr {$w/2.0}]
         foreach x [dict get $g cols] {
@@ -171,18 +182,23 @@ proc rivetcells::mos {type args} {
             }
             incr k
         }
+
+        # Dummy links or drain rail
         if {$dummy} {
             foreach lk [dict get $g links] {paint m1 $lk}
         } else {
             paint m2 [dict get $g drail]
             foreach v [dict get $g dvias] {paint via1 $v}
         }
+
         select top cell
         set bb [r {*}[box values]]
         savecell $cell
         if {$parent ne "" && $parent ne $cell} {load $parent -silent}
         dict set made $cell [dict create bbox $bb]
     }
+
+    # Unit description
     set info [dict create cell $cell type $type w $w l $l nf $nf dummy $dummy \
         bbox [dict get $made $cell bbox] p [dict get $g p] cols [dict get $g cols]]
     if {$dummy} {
@@ -199,8 +215,11 @@ proc rivetcells::mos {type args} {
     return $info
 }
 
-# Place a device cell (as returned by mos, mimcap, rppd) with its origin at
-# x y in the edit cell.  Returns the description moved: bbox, terms, drops.
+#------------------------------------------------------------------------------
+# Placement
+#------------------------------------------------------------------------------
+
+# Device instance at x y, with its description moved
 proc rivetcells::place {dev x y {inst ""}} {
     set x [snap $x]; set y [snap $y]
     box values 0um 0um 0um 0um
@@ -227,7 +246,11 @@ proc rivetcells::place {dev x y {inst ""}} {
     return $out
 }
 
-# bounding box (um) of `layer` inside rect of the edit cell, or "" if none
+#------------------------------------------------------------------------------
+# Device cell helpers
+#------------------------------------------------------------------------------
+
+# Bounding box of a layer within rect
 proc rivetcells::layer_bbox {layer rect} {
     setbox $rect
     select clear
@@ -241,8 +264,9 @@ proc rivetcells::layer_bbox {layer rect} {
     return $bb
 }
 
-# start a device cell: returns the parent to come back to, or "" if the
-# cell was already made in this run
+# Start a device cell, or return "" if it was made earlier in the run. The
+# parent comes back as a one-element list, so that an empty parent is still
+# told apart from a cell already made.
 proc rivetcells::devcell_begin {cell} {
     variable made
     if {[dict exists $made $cell]} {return ""}
@@ -252,6 +276,7 @@ proc rivetcells::devcell_begin {cell} {
     return [list $parent]
 }
 
+# Save a device cell and return to the parent
 proc rivetcells::devcell_end {cell parent info} {
     variable made
     select top cell
@@ -262,10 +287,11 @@ proc rivetcells::devcell_end {cell parent info} {
     dict set made $cell $info
 }
 
-# MIM capacitor (cap_cmim, drawn by sg13g2::cap_cmim_draw, never with a
-# guard ring: that would make it a cap_rfcmim).  -w -l in um (plate).
-# terms: T top plate (TopMetal1, m6), B bottom plate (Metal5).
-# C is about 1.5 fF/um2 * w * l (+ perimeter).
+#------------------------------------------------------------------------------
+# MIM capacitor and poly resistor
+#------------------------------------------------------------------------------
+
+# MIM capacitor (cap_cmim)
 proc rivetcells::mimcap {args} {
     variable made
     set o [opts mimcap {-w 10.0 -l 10.0} $args]
@@ -277,7 +303,12 @@ proc rivetcells::mimcap {args} {
         dict set p w $w
         dict set p l $l
         dict set p doports 0
+
+        # Never add a guard ring here, because it turns the device into a
+        # cap_rfcmim.
         sg13g2::cap_cmim_draw $p
+
+        # Top plate on TopMetal1 (m6), bottom plate on Metal5
         set all [rgrow [r [expr {-$w}] [expr {-$l}] $w $l] 5]
         set bot [layer_bbox m5 $all]
         set top [layer_bbox mimcc $all]
@@ -289,9 +320,7 @@ proc rivetcells::mimcap {args} {
                 terms [dict get $info terms] drops [dict create]]
 }
 
-# p+ poly resistor (rppd, sg13g2::rppd_draw with bar 0, no guard ring, no
-# vias), vertical body of -w by -l um, about 260 ohm/sq.
-# terms: P (top end) and N (bottom end), Metal1 over the end contacts.
+# p+ poly resistor (rppd) with a vertical body
 proc rivetcells::rppd {args} {
     variable made
     variable outdir
@@ -300,7 +329,7 @@ proc rivetcells::rppd {args} {
     set w [dict get $o -w]; set l [dict get $o -l]
     set cell "rc_rppd_w[numtag $w]_l[numtag $l]"
     if {![dict exists $made $cell]} {
-        # 1. the kit's generator into a scratch cell
+        # Kit generator into a scratch cell
         set raw ${cell}_raw
         set parent [devcell_begin $raw]
         set p [sg13g2::rppd_defaults]
@@ -315,23 +344,29 @@ proc rivetcells::rppd {args} {
         set poly [layer_bbox poly [r -$big -$big $big $big]]
         set tp [layer_bbox m1 [r -$big 0 $big $big]]
         set bt [layer_bbox m1 [r -$big -$big $big 0]]
-        # a narrow resistor's end Metal1 is under the area rule (M1.d):
-        # grow it outwards
+
+        # The end Metal1 of a narrow resistor is below the M1.d area rule,
+        # so it is grown outwards.
         set tp [paint m1 [minarea $tp 0.1 y hi]]
         set tp [lrange $tp 1 4]
         set bt [paint m1 [minarea $bt 0.1 y lo]]
         set bt [lrange $bt 1 4]
+
         select top cell
         set rawgds [file join $outdir $raw.gds]
         gds write $rawgds
-        # 2. Magic's GDS has no EXTBlock (111/0), without which the deck sees
-        #    no resistor: add it over the poly grown by 0.18 um
+
+        # Magic writes rppd without EXTBlock (111/0), and without it the deck
+        # sees no resistor. The block is added to the GDS over the poly grown
+        # by 0.18 um.
         set gds [file join $outdir $cell.gds]
         lassign [rgrow $poly 0.18] ex0 ey0 ex1 ey1
         exec python3 [file join $libdir gds_mark.py] $rawgds $gds $cell \
             111/0:$ex0,$ey0,$ex1,$ey1
         file delete $rawgds
-        # 3. read it back read-only: Magic then writes that GDS as it is
+
+        # The GDS is read back read-only so that Magic writes it out as it is,
+        # EXTBlock included.
         load [lindex $parent 0] -silent
         gds readonly true
         gds read $gds

@@ -1,21 +1,24 @@
-# geom.tcl: grid, rectangles and terminal dicts (pure Tcl), and the few
-# Magic calls that paint and label.
+#------------------------------------------------------------------------------
+# geom.tcl    Grid, rectangles, terminals and Magic painting
+#------------------------------------------------------------------------------
 
 namespace eval rivetcells {
-    # IHP SG13G2 rules used by the library (um)
+    # Grid and design rules in um
     variable grid 0.005
     variable rule [dict create \
         m1.w 0.16  m1.s 0.18  m1.area 0.09 \
         mx.w 0.20  mx.s 0.21  mx.area 0.144 \
         via.size 0.20  via.s 0.22  via.end 0.045 \
         cont 0.16 ]
-    # metal index for layer names
+    # Routing metals
     variable metals {m1 m2 m3 m4 m5}
 }
 
-# ---------------------------------------------------------------- pure Tcl
+#------------------------------------------------------------------------------
+# Rectangles
+#------------------------------------------------------------------------------
 
-# snap a value to the 5 nm grid, formatted without float noise
+# Snap to the grid, printed without float noise
 proc rivetcells::snap {v} {
     variable grid
     set n [expr {round(double($v) / $grid)}]
@@ -24,7 +27,7 @@ proc rivetcells::snap {v} {
     return $s
 }
 
-# normalized, snapped rectangle
+# Normalized, snapped rectangle
 proc rivetcells::r {x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
@@ -66,14 +69,21 @@ proc rivetcells::rheight {rect} {
     return [expr {$y1 - $y0}]
 }
 
-# true if two rectangles overlap or touch
+# Overlap or touch test
 proc rivetcells::rtouch {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
     return [expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1}]
 }
 
-# move every terminal of a terminal dict
+#------------------------------------------------------------------------------
+# Terminals
+#------------------------------------------------------------------------------
+
+# A terminal is {layer x0 y0 x1 y1}, and a terminal dict maps each net (or a
+# device terminal such as G, S or D) to a list of terminals.
+
+# Move a terminal dict
 proc rivetcells::tmove {terms dx dy} {
     set out [dict create]
     dict for {net lst} $terms {
@@ -87,7 +97,7 @@ proc rivetcells::tmove {terms dx dy} {
     return $out
 }
 
-# merge terminal dicts (lists are appended)
+# Merge terminal dicts
 proc rivetcells::tmerge {args} {
     set out [dict create]
     foreach d $args {
@@ -98,8 +108,7 @@ proc rivetcells::tmerge {args} {
     return $out
 }
 
-# rename the nets of a terminal dict: map is {old new ...}; unmapped nets
-# get prefix (if given)
+# Rename nets, prefixing unmapped ones
 proc rivetcells::trename {terms map {prefix ""}} {
     set out [dict create]
     dict for {net lst} $terms {
@@ -113,12 +122,12 @@ proc rivetcells::trename {terms map {prefix ""}} {
     return $out
 }
 
-# the rectangle of a terminal
+# Rectangle of a terminal
 proc rivetcells::trect {t} {
     return [lrange $t 1 4]
 }
 
-# bounding box of all terminals in a terminal dict (or of a list of rects)
+# Bounding box of a terminal dict
 proc rivetcells::tbbox {terms} {
     set bb ""
     dict for {net lst} $terms {
@@ -127,7 +136,7 @@ proc rivetcells::tbbox {terms} {
     return $bb
 }
 
-# metal index of a layer name (m1 -> 1)
+# Metal index of a layer name
 proc rivetcells::mindex {layer} {
     if {![regexp {^m([1-7])$} $layer -> n]} {
         error "rivetcells: not a metal layer: $layer"
@@ -135,8 +144,7 @@ proc rivetcells::mindex {layer} {
     return $n
 }
 
-# grow a rectangle along one axis until it meets a minimum area
-#   dir: x or y; side: both, lo, hi
+# Grow along one axis to a minimum area
 proc rivetcells::minarea {rect area {dir x} {side both}} {
     lassign $rect x0 y0 x1 y1
     set w [expr {$x1-$x0}]
@@ -157,7 +165,7 @@ proc rivetcells::minarea {rect area {dir x} {side both}} {
             hi   {set y1 [expr {$y1+$need}]}
         }
     }
-    # round outwards to the grid
+    # Round outwards to the grid
     variable grid
     set x0 [expr {floor($x0/$grid+1e-6)*$grid}]
     set y0 [expr {floor($y0/$grid+1e-6)*$grid}]
@@ -166,9 +174,14 @@ proc rivetcells::minarea {rect area {dir x} {side both}} {
     return [r $x0 $y0 $x1 $y1]
 }
 
-# ---------------------------------------------------------------- Magic
+#------------------------------------------------------------------------------
+# Magic
+#------------------------------------------------------------------------------
 
-# choose where generated cells are saved and set Magic up for scripting
+# Magic commands are called as magic::paint and the like, because procs of
+# the same names (paint, label, snap) in this namespace shadow them.
+
+# Output folder and Magic settings
 proc rivetcells::setup {{outdir ""}} {
     if {$outdir ne ""} {
         file mkdir $outdir
@@ -181,10 +194,10 @@ proc rivetcells::setup {{outdir ""}} {
     return $rivetcells::outdir
 }
 
-# open (create) a cell for editing; it becomes the edit cell
+# Open or create the edit cell
 proc rivetcells::newcell {name} {
     load $name -silent
-    # a cell that was read from disk starts empty again
+    # Clear a cell read from disk
     select top cell
     set bb [box values]
     if {[lindex $bb 0] != [lindex $bb 2]} {
@@ -198,7 +211,7 @@ proc rivetcells::newcell {name} {
     return $name
 }
 
-# save the edit cell into the output directory
+# Save into the output folder
 proc rivetcells::savecell {name} {
     variable outdir
     cellname filepath $name $outdir
@@ -210,7 +223,7 @@ proc rivetcells::setbox {rect} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
 }
 
-# paint one layer over a rectangle; returns the terminal {layer rect}
+# Paint a rectangle and return its terminal
 proc rivetcells::paint {layer rect} {
     set rect [r {*}$rect]
     setbox $rect
@@ -218,14 +231,14 @@ proc rivetcells::paint {layer rect} {
     return [list $layer {*}$rect]
 }
 
-# label a port on metal, in the edit cell.  Every port must be labelled
-# on metal in the top cell (signoff).  rect may be a terminal {layer ...}.
+# Port label on metal
 proc rivetcells::label {net layer rect {port 1}} {
     if {[llength $rect] == 5} {
         set layer [lindex $rect 0]
         set rect [lrange $rect 1 4]
     }
-    # metal of the edit cell under the label (the shape may be a subcell's)
+    # Metal is painted under the label in the edit cell, because sign-off
+    # needs ports on top-cell metal and the shape below may be a subcell's.
     paint $layer $rect
     setbox [r {*}$rect]
     magic::label $net c $layer
@@ -236,8 +249,7 @@ proc rivetcells::label {net layer rect {port 1}} {
     }
 }
 
-# label one terminal (the first, or the largest) of each port net
-#   ports: list of net names or {net label} pairs
+# Label the largest terminal of each port
 proc rivetcells::label_ports {terms ports} {
     foreach p $ports {
         lassign $p net name
@@ -255,8 +267,8 @@ proc rivetcells::label_ports {terms ports} {
     }
 }
 
-# Build a top cell: set up, open `cell`, run `body` in the rivetcells
-# namespace, save, and quit Magic (exit 1 with the error on failure).
+# Top-cell build. The body runs in the rivetcells namespace, and a failure
+# quits with status 1 because Magic itself would exit with 0.
 proc rivetcells::build {cell outdir body {quit 1}} {
     if {[catch {
         setup $outdir

@@ -1,9 +1,10 @@
-# prims.tcl: primitives drawn into the edit cell.  Each returns a dict with
-# bbox (um) and terms (net -> list of terminals) for a parent to route to.
+#------------------------------------------------------------------------------
+# prims.tcl    Guard rings, differential pair and cascode mirror
+#------------------------------------------------------------------------------
 
 namespace eval rivetcells {}
 
-# option parsing: defaults dict, args list; unknown options are an error
+# Option parsing
 proc rivetcells::opts {proc defaults arglist} {
     foreach {k v} $arglist {
         if {![dict exists $defaults $k]} {
@@ -13,15 +14,16 @@ proc rivetcells::opts {proc defaults arglist} {
     return [dict merge $defaults $arglist]
 }
 
-# ---------------------------------------------------------------- rings
+#------------------------------------------------------------------------------
+# Guard rings
+#------------------------------------------------------------------------------
 
-# centre line of a guard ring of tap width 0.3 um around `inner`, leaving
-# `margin` between inner and the ring's diffusion
+# Ring centre line, margin clear of the 0.3 um tap
 proc rivetcells::ring_centre {inner margin} {
     return [rgrow $inner [expr {$margin + 0.15}]]
 }
 
-# the four Metal1 sides of a kit guard ring on centre line c (0.16 wide)
+# Metal1 sides (bottom, top, left, right), 0.16 um wide
 proc rivetcells::ring_sides {c} {
     lassign $c x0 y0 x1 y1
     set h 0.08
@@ -32,9 +34,7 @@ proc rivetcells::ring_sides {c} {
         [list m1 {*}[r [expr {$x1-$h}] [expr {$y0-$h}] [expr {$x1+$h}] [expr {$y1+$h}]]]]
 }
 
-# Substrate guard ring: p+ tap ring with a closed Metal1 loop around the
-# rectangle `inner`.  Drawn by the kit's sg13g2::subconn_guard_draw.
-# Returns bbox (outer edge of the tap), centre, terms {net {bottom top left right}}.
+# Substrate guard ring from the kit generator
 proc rivetcells::psub_ring {inner {net B} {margin 0.5}} {
     set c [ring_centre $inner $margin]
     setbox $c
@@ -43,9 +43,8 @@ proc rivetcells::psub_ring {inner {net B} {margin 0.5}} {
                 terms [dict create $net [ring_sides $c]]]
 }
 
-# N-well guard ring: n+ tap ring with a closed Metal1 loop, and n-well over
-# the ring and all it encloses (kit's sg13g2::nwell_draw: 0.39 um beyond
-# the centre line, 0.24 um beyond the tap).
+# N-well guard ring. The kit draws the well over the ring and all it
+# encloses, 0.39 um beyond the centre line (0.24 um beyond the tap).
 proc rivetcells::nwell_ring {inner {net B} {margin 0.6}} {
     set c [ring_centre $inner $margin]
     setbox $c
@@ -54,8 +53,7 @@ proc rivetcells::nwell_ring {inner {net B} {margin 0.6}} {
                 terms [dict create $net [ring_sides $c]]]
 }
 
-# Tie Metal1 rails (terminals) to the left or right side of a ring by
-# horizontal Metal1 wires at each rail's height.
+# Rails to the nearer ring side
 proc rivetcells::tie_to_ring {rails ring} {
     lassign [dict get $ring centre] cx0 cy0 cx1 cy1
     set out {}
@@ -68,17 +66,11 @@ proc rivetcells::tie_to_ring {rails ring} {
     return $out
 }
 
-# ---------------------------------------------------------------- pair
+#------------------------------------------------------------------------------
+# Differential pair
+#------------------------------------------------------------------------------
 
-# Common-centroid differential pair: one row of units, dummies at both ends.
-#   -type n|p  -w (per finger) -l -nf (fingers per unit)
-#   -pattern {A B B A}: unit order (common centroid)   -dnf: dummy fingers
-#   -x0 -y0: lower left of the row's first unit's abutment box, origin line
-#   -gap: between units   -pitch: bus pitch
-# Sources are joined on the Metal1 rail (S); gates go up on Metal3 to Metal2
-# buses GA, GB above the row; drains go down to buses DA, DB below it.
-# B lists the dummies' Metal1 rails (gate, source and drain tied): tie
-# them to the bulk (tie_to_ring).
+# Common-centroid pair, one row with a dummy at each end
 proc rivetcells::diffpair {args} {
     set o [opts diffpair {-type p -w 2.0 -l 0.5 -nf 2 -pattern {A B B A} -dnf 1
                           -x0 0 -y0 0 -gap 0.4 -pitch 0.5} $args]
@@ -91,34 +83,45 @@ proc rivetcells::diffpair {args} {
     set ub [row_units $row B]
     set ux [row_units $row X]
     lassign [dict get $row bbox] bx0 by0 bx1 by1
+
+    # Source rail
     set terms [dict create]
     dict set terms S [list [tjoin [unit_terms [concat $ua $ub] S]]]
+
+    # Gate buses above the row
     set y [expr {$by1 + ${-pitch} - 0.05}]
     set terms [tmerge $terms [bus GA $y [unit_drops $ua G]]]
     set y [expr {$y + ${-pitch}}]
     set terms [tmerge $terms [bus GB $y [unit_drops $ub G]]]
     set ytop [expr {$y + 0.1}]
+
+    # Drain buses below the row
     set y [expr {$by0 - ${-pitch} + 0.05}]
     set terms [tmerge $terms [bus DA $y [unit_drops $ua D]]]
     set y [expr {$y - ${-pitch}}]
     set terms [tmerge $terms [bus DB $y [unit_drops $ub D]]]
     set ybot [expr {$y - 0.1}]
+
+    # Dummy rails, tied to the bulk by the caller
     dict set terms B [unit_terms $ux B]
+
     set bbox [runion [dict get $row bbox] [r $bx0 $ybot $bx1 $ytop]]
     set bbox [runion $bbox [tbbox $terms]]
     return [dict create bbox $bbox terms $terms row $row]
 }
 
-# ---------------------------------------------------------------- mirror
+#------------------------------------------------------------------------------
+# Cascode mirror
+#------------------------------------------------------------------------------
 
-# x of the even (source) columns of a placed unit
+# Source column positions of a unit
 proc rivetcells::even_cols {u} {
     set out {}
     foreach {x -} [dict get $u cols] {lappend out $x}
     return $out
 }
 
-# the candidate farthest from all taken x (Metal3 tracks need 0.41 um)
+# Free Metal3 track farthest from the taken ones, at least 0.41 um away
 proc rivetcells::far_col {cands taken} {
     set best ""
     set bd -1
@@ -133,8 +136,7 @@ proc rivetcells::far_col {cands taken} {
     return $best
 }
 
-# A second row whose units sit centred over the units of `below`, with the
-# same keys; units: key -> device; origins on y.
+# Second row centred over the units below
 proc rivetcells::stack_row {below units y} {
     set placed {}
     set bb ""
@@ -146,7 +148,8 @@ proc rivetcells::stack_row {below units y} {
         lappend placed $pd
         set bb [runion $bb [dict get $pd bbox]]
     }
-    # check that neighbours keep their distance
+
+    # Unit spacing check
     set prev ""
     foreach u $placed {
         if {$prev ne ""} {
@@ -157,6 +160,8 @@ proc rivetcells::stack_row {below units y} {
         }
         set prev $u
     }
+
+    # One n-well over the PMOS units
     set wells ""
     foreach u $placed {
         if {[dict get $u type] eq "p"} {set wells [runion $wells [well_rect $u]]}
@@ -165,21 +170,18 @@ proc rivetcells::stack_row {below units y} {
     return [dict create units $placed bbox $bb]
 }
 
-# Cascode current mirror, two matched rows with dummies:
-#   bottom row: A (input) and B (output) devices, sources on S, gates G1
-#   top row:    C (input cascode) over A, D (output cascode) over B, gates G2
-# Nets: XA = drain A = source C, XB = drain B = source D (Metal2 buses in
-# the channel between the rows), IN = drain C, OUT = drain D (buses above).
-# -diode 1 ties G1 to IN (low-voltage cascode mirror); -diode 0 leaves G1
-# for a bias (e.g. a folded-cascode load biased from a CMFB).
-# Options as diffpair; -wc -lc -nfc size the cascodes (default: same).
+# Cascode current mirror, two matched rows with dummies
 proc rivetcells::cascode_mirror {args} {
     set o [opts cascode_mirror {-type n -w 1.0 -l 1.0 -nf 2 -wc "" -lc "" -nfc ""
         -pattern {A B B A} -dnf 1 -diode 1 -x0 0 -y0 0 -gap 0.4 -pitch 0.5} $args]
     dict with o {}
+
+    # Cascodes default to the device size
     if {${-wc} eq ""} {set -wc ${-w}}
     if {${-lc} eq ""} {set -lc ${-l}}
     if {${-nfc} eq ""} {set -nfc ${-nf}}
+
+    # Devices and dummies
     set devb [mos ${-type} -w ${-w} -l ${-l} -nf ${-nf}]
     set dumb [mos ${-type} -w ${-w} -l ${-l} -nf ${-dnf} -dummy 1]
     set devt [mos ${-type} -w ${-wc} -l ${-lc} -nf ${-nfc}]
@@ -190,26 +192,34 @@ proc rivetcells::cascode_mirror {args} {
         set top [expr {$k eq "X" ? $dumt : $devt}]
         lappend hxs [abut_hx $top]
     }
+
+    # Bottom row (A input, B output)
     set rowb [row [dict create A $devb B $devb X $dumb] $pat ${-x0} ${-y0} ${-gap} $hxs]
     set ua [row_units $rowb A]
     set ub [row_units $rowb B]
+
     set terms [dict create]
     dict set terms S [list [tjoin [unit_terms [concat $ua $ub] S]]]
     dict set terms G1 [list [tjoin [unit_terms [concat $ua $ub] G]]]
     lassign [dict get $rowb bbox] bx0 by0 bx1 by1
-    # channel buses
+
+    # XA and XB buses in the channel between the rows
     set yxa [expr {$by1 + ${-pitch} - 0.05}]
     set yxb [expr {$yxa + ${-pitch}}]
-    # top row: its lowest shape pitch above the last channel bus
+
+    # Top row one pitch above the channel
     set tpat [string map {A C B D} ${-pattern}]
     set yt [expr {$yxb + ${-pitch} - [lindex [dict get $devt bbox] 1]}]
-    # each cascode centred over its device (the dummies too)
+
+    # Cascodes (C over A, D over B) and dummies centred over the units below
     set rowt [stack_row $rowb [dict create A $devt B $devt X $dumt] $yt]
     set uc [row_units $rowt A]
     set ud [row_units $rowt B]
     dict set terms G2 [list [tjoin [unit_terms [concat $uc $ud] G]]]
-    # Metal3 tracks: bottom drains go up, cascode sources come down (a source
-    # column far from the drain's), the diode link passes both rows
+
+    # Metal3 tracks. Each cascode source comes down on a source column far
+    # from the drain track below it, and the diode link needs a third track
+    # through both rows.
     set sdrops {}
     set ddrops {}
     set diode_x ""
@@ -226,19 +236,25 @@ proc rivetcells::cascode_mirror {args} {
             set diode_y [lindex [dict get $lo drops G] 1]
         }
     }
+
     set terms [tmerge $terms [bus XA $yxa [concat [dict get $ddrops A] [dict get $sdrops A]]]]
     set terms [tmerge $terms [bus XB $yxb [concat [dict get $ddrops B] [dict get $sdrops B]]]]
+
+    # IN and OUT buses above the top row
     lassign [dict get $rowt bbox] tx0 ty0 tx1 ty1
     set yin [expr {$ty1 + ${-pitch} - 0.05}]
     set yout [expr {$yin + ${-pitch}}]
     set inpts [unit_drops $uc D]
     if {${-diode}} {
-        # G1 up to IN on Metal3 over a source column of the first A unit
+        # Diode link from G1 up to IN over a source column of the first A unit
         lappend inpts [list $diode_x $diode_y m1]
     }
     set terms [tmerge $terms [bus IN $yin $inpts]]
     set terms [tmerge $terms [bus OUT $yout [unit_drops $ud D]]]
+
+    # Dummy rails, tied to the bulk by the caller
     dict set terms B [concat [unit_terms [row_units $rowb X] B] [unit_terms [row_units $rowt X] B]]
+
     set bbox [runion [dict get $rowb bbox] [dict get $rowt bbox]]
     set bbox [runion $bbox [tbbox $terms]]
     return [dict create bbox $bbox terms $terms rows [list $rowb $rowt]]

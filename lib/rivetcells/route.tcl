@@ -1,12 +1,14 @@
-# route.tcl: wires, via stacks, buses and rows.
+#------------------------------------------------------------------------------
+# route.tcl    Via stacks, wires, buses and device rows
+#------------------------------------------------------------------------------
 
 namespace eval rivetcells {}
 
-# pad of one metal around a 0.2 um via area centred on x y.
-#   dir h: 0.05 end caps left and right (the pad runs along x); v: along y
-#   grow: extra all round (Metal1 needs 0.01 around Via1, the area border
-#   gives 0.005)
-#   minarea: grow along dir until the pad alone meets the area rule
+#------------------------------------------------------------------------------
+# Vias and wires
+#------------------------------------------------------------------------------
+
+# Metal pad around a 0.2 um via, capped along dir
 proc rivetcells::via_pad {x y dir grow {minarea 0}} {
     set hx 0.1; set hy 0.1
     if {$dir eq "h"} {set hx 0.145} else {set hy 0.145}
@@ -18,10 +20,7 @@ proc rivetcells::via_pad {x y dir grow {minarea 0}} {
     return $rc
 }
 
-# Via stack at x y from metal `from` to metal `to` (m1..m5), one 0.19 um cut
-# per level.  botdir/topdir: direction of the end caps on the end metals
-# (the wires they land on); middle metals get a pad that meets the area
-# rule along middir.  Returns the list of painted terminals.
+# Via stack between two metals
 proc rivetcells::via {x y from to {botdir h} {topdir v} {middir h}} {
     set a [mindex $from]; set b [mindex $to]
     if {$a > $b} {lassign [list $a $b $botdir $topdir] b a topdir botdir}
@@ -29,16 +28,21 @@ proc rivetcells::via {x y from to {botdir h} {topdir v} {middir h}} {
     set x [snap $x]; set y [snap $y]
     set out {}
     for {set m $a} {$m <= $b} {incr m} {
+        # Metal1 is grown by 0.005 um to enclose Via1 by 0.01 um, because
+        # the border of the via area gives only 0.005 um.
         set grow [expr {$m == 1 ? 0.005 : 0.0}]
         if {$m == $a} {
             set rc [via_pad $x $y $botdir $grow]
         } elseif {$m == $b} {
             set rc [via_pad $x $y $topdir $grow]
         } else {
+            # A middle pad has no wire, so it must meet the area rule alone
             set rc [via_pad $x $y $middir $grow 0.15]
         }
         lappend out [paint m$m $rc]
     }
+
+    # One cut per level
     set cut [r [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]]
     for {set m $a} {$m < $b} {incr m} {
         paint via$m $cut
@@ -46,11 +50,10 @@ proc rivetcells::via {x y from to {botdir h} {topdir v} {middir h}} {
     return $out
 }
 
-# straight wire between two points (same x or same y), centre line, width
-# w (default the layer's minimum), ends extended by ext (default: far enough
-# to cap a via centred on the end point).  Returns the terminal.
+# Straight wire on its centre line
 proc rivetcells::wire {layer x0 y0 x1 y1 {w ""} {ext ""}} {
     if {$w eq ""} {set w [expr {$layer eq "m1" ? 0.16 : 0.2}]}
+    # The ends are extended by default far enough to cap a via on them
     if {$ext eq ""} {set ext [expr {$layer eq "m1" ? 0.15 : 0.145}]}
     set hw [expr {$w/2.0}]
     if {abs($y0-$y1) < 1e-6} {
@@ -63,7 +66,7 @@ proc rivetcells::wire {layer x0 y0 x1 y1 {w ""} {ext ""}} {
     return [paint $layer $rc]
 }
 
-# Manhattan path through points {x y x y ...}
+# Manhattan path through points
 proc rivetcells::path {layer pts {w ""}} {
     set out {}
     foreach {x0 y0} [lrange $pts 0 end-2] {x1 y1} [lrange $pts 2 end] {
@@ -73,8 +76,7 @@ proc rivetcells::path {layer pts {w ""}} {
     return $out
 }
 
-# A drop: from point x y on metal `from`, via up to vlayer, vertical wire on
-# vlayer to y1, via down (or up) to metal `to`.
+# Vertical drop on vlayer between two metals
 proc rivetcells::drop {x y from y1 to {vlayer m3}} {
     set out {}
     if {$from ne $vlayer} {lappend out {*}[via $x $y $from $vlayer]}
@@ -83,8 +85,7 @@ proc rivetcells::drop {x y from y1 to {vlayer m3}} {
     return $out
 }
 
-# Horizontal bus at y on layer (Metal2 by default) for net, and a vertical
-# drop on vlayer from each point {x y layer} to it.  Returns {net {terminal}}.
+# Horizontal bus with a drop from each point
 proc rivetcells::bus {net y points {layer m2} {w 0.2} {vlayer m3}} {
     set xs {}
     foreach pt $points {lappend xs [lindex $pt 0]}
@@ -97,13 +98,12 @@ proc rivetcells::bus {net y points {layer m2} {w 0.2} {vlayer m3}} {
     return [dict create $net [list $t]]
 }
 
-# Join collinear terminals (same layer, overlapping in y or x) with one
-# rectangle spanning them.  Returns the terminal.
+# Join collinear terminals
 proc rivetcells::tjoin {terms} {
     set bb ""
     set layer [lindex $terms 0 0]
     foreach t $terms {set bb [runion $bb [trect $t]]}
-    # keep the height of the first terminal (collinear rails)
+    # Collinear only if the span keeps the first terminal's height or width
     lassign [trect [lindex $terms 0]] x0 y0 x1 y1
     lassign $bb bx0 by0 bx1 by1
     if {abs(($y1-$y0) - ($by1-$by0)) < 1e-6} {
@@ -115,7 +115,11 @@ proc rivetcells::tjoin {terms} {
     error "rivetcells::tjoin: terminals are not collinear"
 }
 
-# x extent used to abut a MOS unit in a row (diffusion, and a dummy's links)
+#------------------------------------------------------------------------------
+# Rows
+#------------------------------------------------------------------------------
+
+# Abutment half width, diffusion or dummy links
 proc rivetcells::abut_hx {dev} {
     set nf [dict get $dev nf]
     set p [dict get $dev p]
@@ -124,12 +128,7 @@ proc rivetcells::abut_hx {dev} {
     return $hx
 }
 
-# Place a row of devices.  units: dict key -> device (from mos); pattern:
-# list of keys, left to right.  Origins on y; the row starts at x0 with
-# `gap` between the diffusion (or dummy link) edges; hxs: optional list of
-# minimum half widths per position (for a row stacked on it).  Returns a dict:
-#   units: list of placed devices (each with key and index)
-#   bbox, and by key: list of indices
+# Row of MOS units in pattern order, left to right
 proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
     set x $x0
     set placed {}
@@ -138,7 +137,7 @@ proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
     foreach k $pattern {
         set dev [dict get $units $k]
         set hx [abut_hx $dev]
-        # a slot as wide as the widest unit stacked at this position
+        # Slot as wide as the unit stacked above
         if {[llength $hxs] > $i} {set hx [expr {max($hx, [lindex $hxs $i])}]}
         set cx [expr {$x + $hx}]
         set pd [place $dev $cx $y [expr {$k eq "X" ? "DUMMY" : $k}]_$i]
@@ -149,8 +148,9 @@ proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
         set x [expr {$cx + $hx + $gap}]
         incr i
     }
-    # one n-well over a PMOS row (each unit's own well is 0.31 um around its
-    # diffusion; separate wells would be too close, NW.b1)
+
+    # One n-well is painted over the whole PMOS row, because separate unit
+    # wells (0.31 um around each diffusion) would break the NW.b1 spacing.
     set wells ""
     foreach u $placed {
         if {[dict get $u type] eq "p"} {
@@ -161,7 +161,7 @@ proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
     return [dict create units $placed bbox $bb]
 }
 
-# n-well rectangle of a placed PMOS unit: 0.31 um around its diffusion
+# N-well of a placed PMOS unit
 proc rivetcells::well_rect {u} {
     set hx [expr {[dict get $u nf]*[dict get $u p]/2.0 + 0.15 + 0.31}]
     set hy [expr {[dict get $u w]/2.0 + 0.31}]
@@ -170,7 +170,7 @@ proc rivetcells::well_rect {u} {
     return [r [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
 }
 
-# the placed units of a row with a given key (or keys)
+# Units of a row by key
 proc rivetcells::row_units {row keys} {
     set out {}
     foreach u [dict get $row units] {
@@ -179,14 +179,14 @@ proc rivetcells::row_units {row keys} {
     return $out
 }
 
-# terminals named term (G S D B) of the given units
+# Terminals of units by name
 proc rivetcells::unit_terms {units term} {
     set out {}
     foreach u $units {lappend out {*}[dict get $u terms $term]}
     return $out
 }
 
-# drop points {x y layer} of the given units for term
+# Drop points of units by terminal
 proc rivetcells::unit_drops {units term {dx 0}} {
     set out {}
     foreach u $units {
