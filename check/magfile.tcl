@@ -194,7 +194,6 @@ proc check::mag::read_paint {path {lambda {1 1}}} {
     set text [read $file]
     close $file
 
-    lassign $lambda low high
     set scale {1 1}
     set rects {}
     set section ""
@@ -205,19 +204,80 @@ proc check::mag::read_paint {path {lambda {1 1}}} {
             << {set section [lindex $words 1]}
             rect {
                 if {$section in $sections} continue
-                set numerator [expr {$high * [lindex $scale 0]}]
-                set denominator [expr {$low * [lindex $scale 1]}]
                 set rect [list $section]
                 foreach value [lrange $words 1 4] {
-                    set product [expr {$value * $numerator}]
-                    if {$product % $denominator != 0} {
-                        error "$path: '$line' is off the internal grid"
-                    }
-                    lappend rect [expr {$product / $denominator}]
+                    lappend rect [internal $value $scale $lambda "$path: '$line'"]
                 }
                 lappend rects $rect
             }
         }
     }
     return $rects
+}
+
+# A file coordinate in internal units, under "magscale n d" (scale) and
+# "tech lambda" (lambda)
+proc check::mag::internal {value scale lambda where} {
+    lassign $lambda low high
+    set numerator [expr {$high * [lindex $scale 0]}]
+    set denominator [expr {$low * [lindex $scale 1]}]
+    set product [expr {$value * $numerator}]
+    if {$product % $denominator != 0} {error "$where is off the internal grid"}
+    return [expr {$product / $denominator}]
+}
+
+#------------------------------------------------------------------------------
+# Placed instances
+#------------------------------------------------------------------------------
+
+# Every instance of a cell as {name cell a b c d e f}, the transform that
+# takes child coordinates to the parent's (x' = a x + b y + c,
+# y' = d x + e y + f), with c and f in internal units.
+proc check::mag::placements {path {lambda {1 1}}} {
+    lint $path
+    set file [open $path r]
+    set text [read $file]
+    close $file
+
+    set scale {1 1}
+    set placed {}
+    set use {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            magscale {set scale [lrange $words 1 2]}
+            use {
+                if {[llength $use] == 2} {error "$path: instance [lindex $use 0] has no transform"}
+                set use [list [lindex $words 2] [lindex $words 1]]
+            }
+            transform {
+                if {[llength $use] != 2} {error "$path:$number: transform outside an instance"}
+                lassign [lrange $words 1 end] a b c d e f
+                if {!(($b == 0 && $d == 0 && abs($a) == 1 && abs($e) == 1)
+                        || ($a == 0 && $e == 0 && abs($b) == 1 && abs($d) == 1))} {
+                    error "$path:$number: instance [lindex $use 0] is scaled or not Manhattan"
+                }
+                set c [internal $c $scale $lambda "$path:$number: '$line'"]
+                set f [internal $f $scale $lambda "$path:$number: '$line'"]
+                lappend placed [list {*}$use $a $b $c $d $e $f]
+                set use {}
+            }
+            << {
+                if {[llength $use] == 2} {error "$path: instance [lindex $use 0] has no transform"}
+            }
+        }
+    }
+    return $placed
+}
+
+# A {name x0 y0 x1 y1} rectangle moved by a transform {a b c d e f}
+proc check::mag::transform {rect transform} {
+    lassign $rect name x0 y0 x1 y1
+    lassign $transform a b c d e f
+    set xs [list [expr {$a * $x0 + $b * $y0 + $c}] [expr {$a * $x1 + $b * $y1 + $c}]]
+    set ys [list [expr {$d * $x0 + $e * $y0 + $f}] [expr {$d * $x1 + $e * $y1 + $f}]]
+    return [list $name [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }

@@ -7,7 +7,7 @@ Primitives
 
 The rivetcells primitives are Tcl procedures of the Magic package in lib/rivetcells. Each places devices with the kit's own Magic generators, one cell per device size, and adds its own straps, dummies, taps and wiring. A primitive returns its bounding box and the metal shapes of every terminal, so that a parent cell can route to it. Every primitive below has one test cell, which signoff/primitives.toml holds to the kit's DRC deck, to LVS with sizes and to extraction. The three sizes per primitive and the interdigitated pair are not built yet and stand on the pending list.
 
-The common-centroid units carry instance names of the form GROUP_INDEX (for example C1P_0 or A_2, and DUMMY_5 for a dummy). The centroid check (check/centroid.tcl) groups the units by that prefix and fails when two group centroids lie more than one database unit (5 nm) apart. The ring check (check/ring.tcl) fails unless the tap diffusion and the Metal1 of every guard ring each form one closed loop around the devices inside. Both run on the built cells in tests/check_cells.test.
+The common-centroid units carry instance names of the form GROUP_INDEX (for example C1P_0, A_2 or AC_7 for a cascode, and DUMMY_5 for a dummy). The centroid check (check/centroid.tcl) groups the units by that prefix and weighs each unit by its device layers (gate, MIM or resistor body) as placed. Groups whose device boxes overlap form one array, and the check fails when two group centroids of one array lie more than one database unit (5 nm) apart. Groups whose every unit is moved clear of the others form an array of their own and pass, which is a listed miss of the check. The ring check (check/ring.tcl) fails unless the tap diffusion and the Metal1 of every guard ring each form one closed loop around the devices inside. Both run on the built cells in tests/check_cells.test.
 
 2. Cells
 ========

@@ -159,6 +159,126 @@ test input-7 {a missing rectangle list fails} -body {
     check::mag::read_list [file join $cases nothere.rects]
 } -returnCodes error -match glob -result {no rectangle file *}
 
+test input-8 {a unit in two groups fails} -body {
+    check::centroid::judge {{A 0 0 100 100 A_1} {B 400 0 500 100 A_1}}
+} -returnCodes error -result {unit A_1 is in groups A and B}
+
+test input-9 {a rectangle with a stray field fails} -body {
+    check::centroid::judge {{A 0 0 100 100 A_1 x} {B 400 0 500 100 B_2}}
+} -returnCodes error -match glob -result {not a {group x0 y0 x1 y1 ?unit?} rectangle*}
+
+test input-10 {an empty unit name fails} -body {
+    check::centroid::judge {{A 0 0 100 100 {}} {B 0 0 100 100 B_2}}
+} -returnCodes error -match glob -result {group A: empty unit name*}
+
+#------------------------------------------------------------------------------
+# Units of several shapes
+#------------------------------------------------------------------------------
+
+test shapes-1 {the shapes of one unit count as one unit} {
+    set rects {{A 0 0 20 100 A_1} {A 80 0 100 100 A_1} {A 1000 0 1100 100 A_4}
+               {B 400 0 500 100 B_2} {B 600 0 700 100 B_3}}
+    set result [check::centroid::judge $rects]
+    list [dict get $result groups A units] [dict get $result groups A area] \
+        [format %.1f [dict get $result groups A x]]
+} {2 14000 764.3}
+
+#------------------------------------------------------------------------------
+# Arrays
+#------------------------------------------------------------------------------
+
+test array-1 {two rows of matched groups pass as two arrays} {
+    set rects [list [unit A 0 0] [unit B 200 0] [unit B 400 0] [unit A 600 0] \
+        [unit AC 0 300] [unit BC 200 300] [unit BC 400 300] [unit AC 600 300]]
+    set result [check::centroid::judge $rects]
+    list [dict get $result verdict] [dict get $result groups AC array] \
+        [lmap array [dict get $result arrays] {dict get $array groups}]
+} {pass 2 {{A B} {AC BC}}}
+
+test array-2 {groups whose extents only touch are two arrays and fail} {
+    set result [check::centroid::judge [list [unit A 0 0] [unit A 100 0] [unit B 200 0] [unit B 300 0]]]
+    list [dict get $result verdict] [dict get $result lone] [dict get $result offending]
+} {fail {A B} {A B}}
+
+test array-3 {groups whose extents overlap by one unit are one array} {
+    set result [check::centroid::judge [list [unit A 0 0] [unit A 100 0] [unit B 199 0] [unit B 299 0]]]
+    list [dict get $result lone] [lmap array [dict get $result arrays] {dict get $array groups}]
+} {{} {{A B}}}
+
+set matched [list [unit A 0 0] [unit B 200 0] [unit B 400 0] [unit A 600 0]]
+set alone   [list [unit C 0 300] [unit C 600 300]]
+
+test array-4 {a group alone is offending when it comes last} {
+    set result [check::centroid::judge [concat $matched $alone]]
+    list [dict get $result verdict] [dict get $result lone] [dict get $result offending]
+} {fail C C}
+
+test array-5 {a group alone is offending when it comes first} {
+    set result [check::centroid::judge [concat $alone $matched]]
+    list [dict get $result verdict] [dict get $result lone] [dict get $result offending]
+} {fail C C}
+
+set low  [list [unit A 0 0] [unit A 1000 0] [unit B 400 0] [unit B 604 0]]
+set high [list [unit C 0 300] [unit C 1000 300] [unit D 400 300] [unit D 608 300] \
+    [unit E 400 300] [unit E 600 300]]
+
+test array-6 {each array names its own worst groups, the larger first} {
+    set result [check::centroid::judge [concat $high $low]]
+    list [dict get $result offending] [dict get $result largest] \
+        [lmap array [dict get $result arrays] {dict get $array largest}]
+} {{A B D} {C D 4.0} {{A B 2.0} {C D 4.0}}}
+
+test array-7 {each array names its own worst groups, the larger last} {
+    set swapped [string map {A C B D C A D B} [concat $high $low]]
+    set result [check::centroid::judge $swapped]
+    list [dict get $result offending] [dict get $result largest] \
+        [lmap array [dict get $result arrays] {dict get $array largest}]
+} {{B C D} {A B 4.0} {{A B 4.0} {C D 2.0}}}
+
+test array-8 {groups linked through a third group are one array} {
+    set rects [list [unit A 0 0] [unit A 100 0] [unit B 150 0] [unit B 250 0] [unit C 300 0] [unit C 400 0]]
+    set result [check::centroid::judge $rects]
+    list [dict get $result lone] [lmap array [dict get $result arrays] {dict get $array groups}]
+} {{} {{A B C}}}
+
+# Arrays are told apart by area alone. Here C and D belong to the array of
+# A and B, and a fault has moved every C and D unit up by one row. The two
+# rows still pass as two arrays.
+test array-9 {groups of one array moved away together fail} {
+    set rects [list [unit A 0 0] [unit B 200 0] [unit C 300 300] [unit D 400 300] \
+        [unit D 600 300] [unit C 700 300] [unit B 800 0] [unit A 1000 0]]
+    dict get [check::centroid::judge $rects] verdict
+} fail
+
+#------------------------------------------------------------------------------
+# Placements
+#------------------------------------------------------------------------------
+
+test place-1 {the transforms of a cell are read in internal units} {
+    check::mag::placements [case cc_rotated] {1 2}
+} {{A_1 cc_offset 1 0 0 0 1 0} {B_2 cc_offset 0 -1 500 1 0 0} {B_3 cc_offset 0 -1 700 1 0 0} {A_4 cc_offset 1 0 1000 0 1 0}}
+
+test place-2 {a device is moved with its instance in every orientation} {
+    set moved {}
+    foreach transform {{1 0 0 0 1 0} {-1 0 100 0 1 0} {1 0 0 0 -1 100} {-1 0 100 0 -1 100}
+                       {0 -1 100 1 0 0} {0 1 0 -1 0 100} {0 1 0 1 0 0} {0 -1 100 -1 0 100}} {
+        lappend moved [lrange [check::mag::transform {nmos 10 10 30 40} $transform] 1 end]
+    }
+    set moved
+} {{10 10 30 40} {70 10 90 40} {10 60 30 90} {70 60 90 90} {60 10 90 30} {10 70 40 90} {10 10 40 30} {60 70 90 90}}
+
+test place-3 {an instance without a transform fails} -body {
+    check::mag::placements [case cc_no_transform] {1 2}
+} -returnCodes error -match glob -result {*instance A_1 has no transform}
+
+test place-4 {a scaled instance fails} -body {
+    check::mag::placements [case cc_scaled] {1 2}
+} -returnCodes error -match glob -result {*cc_scaled.mag:7: instance A_1 is scaled or not Manhattan}
+
+test place-5 {a transform off the internal grid fails} -body {
+    check::mag::placements [case cc_off_grid] {1 2}
+} -returnCodes error -match glob -result {*cc_off_grid.mag:11: 'transform 1 0 601 0 1 0' is off the internal grid}
+
 #------------------------------------------------------------------------------
 # Magic
 #------------------------------------------------------------------------------
@@ -255,13 +375,57 @@ test magic-14 {a missing Magic setup fails} {
     list $status [string match "centroid: FAIL cannot run: no Magic setup *" $output]
 } {1 1}
 
-# The check weighs each instance's bounding box. Here the B units are
-# mirrored and their gates sit 40 dbu higher than the A gates, while the
-# boxes still coincide: the check passes where it should fail.
+#------------------------------------------------------------------------------
+# Device weighting
+#------------------------------------------------------------------------------
+
+# group line of the check's table: units, x and y
+proc centroid_of {output group} {
+    regexp -line "^centroid: $group +\\d+ +(\\d+) +(\\S+) +(\\S+)$" $output -> units x y
+    return [list $units $x $y]
+}
+
+# The B units are mirrored and their gates sit 40 dbu higher than the A
+# gates, while the instance boxes coincide.
 test weight-1 {mirrored units with devices off their cell's centre fail} {
     lassign [run_check [case cc_mirrored]] status output
     list $status [string match "*FAIL*" $output]
 } {1 1}
+
+# Mirrored the other way, the B gates fall on the A gates while the B boxes
+# lie 40 dbu lower.
+test weight-2 {mirrored units are weighed at their devices} {
+    lassign [run_check [case cc_mirrored_match]] status output
+    list $status [centroid_of $output A] [centroid_of $output B]
+} {0 {2 550.000 50.000} {2 550.000 50.000}}
+
+# The B units are turned by 90 degrees. Their boxes share the A centroid and
+# their devices lie 60 dbu to the right of it.
+test weight-3 {rotated units with devices off their cell's centre fail} {
+    lassign [run_check [case cc_rotated]] status output
+    list $status [centroid_of $output B] [regexp {FAIL groups A and B differ by 60\.000 dbu} $output]
+} {1 {2 580.000 20.000} 1}
+
+test weight-4 {rotated units are weighed at their devices} {
+    lassign [run_check [case cc_rotated_match]] status output
+    list $status [centroid_of $output A] [centroid_of $output B]
+} {0 {2 520.000 20.000} {2 520.000 20.000}}
+
+test weight-5 {a device one cell down is weighed where it is placed} {
+    lassign [run_check [case cc_nested]] status output
+    list $status [centroid_of $output A] [centroid_of $output B]
+} {0 {2 580.000 80.000} {2 580.000 80.000}}
+
+test weight-6 {a unit without a device layer fails} {
+    lassign [run_check [case cc_no_device]] status output
+    list $status [string match "centroid: FAIL cannot run: unit B_2 (cc_bare) holds no device layer *" $output]
+} {1 1}
+
+test weight-7 {two stacked rows pass as two arrays} {
+    lassign [run_check [case cc_two_rows]] status output
+    list $status [regexp -all {largest offset (A to B|AC to BC): 0\.000 dbu} $output] \
+        [lindex [centroid_of $output BC] 2]
+} {0 2 350.000}
 
 #------------------------------------------------------------------------------
 # Planted fault

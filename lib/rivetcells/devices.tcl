@@ -225,7 +225,14 @@ proc rivetcells::place {dev x y {inst ""}} {
     box values 0um 0um 0um 0um
     set c [dict get $dev cell]
     getcell $c child 0 0 parent $x $y
-    if {$inst ne ""} {catch {identify $inst}}
+
+    # Magic only prints a message when a name is taken or malformed
+    if {$inst ne ""} {
+        identify $inst
+        if {[instance list self] ne $inst} {
+            error "rivetcells::place: $c cannot be named $inst (Magic kept [instance list self])"
+        }
+    }
     select clear
     set out $dev
     dict set out x $x

@@ -136,13 +136,15 @@ proc rivetcells::far_col {cands taken} {
     return $best
 }
 
-# Second row centred over the units below
-proc rivetcells::stack_row {below units y} {
+# Second row centred over the units below, its units numbered on from them
+proc rivetcells::stack_row {below units y {suffix C}} {
     set placed {}
     set bb ""
+    set count [llength [dict get $below units]]
     foreach u [dict get $below units] {
         set k [dict get $u key]
-        set pd [place [dict get $units $k] [dict get $u x] $y]
+        set name [unit_name $k [expr {$count + [dict get $u index]}] $suffix]
+        set pd [place [dict get $units $k] [dict get $u x] $y $name]
         dict set pd key $k
         dict set pd index [dict get $u index]
         lappend placed $pd
@@ -208,10 +210,9 @@ proc rivetcells::cascode_mirror {args} {
     set yxb [expr {$yxa + ${-pitch}}]
 
     # Top row one pitch above the channel
-    set tpat [string map {A C B D} ${-pattern}]
     set yt [expr {$yxb + ${-pitch} - [lindex [dict get $devt bbox] 1]}]
 
-    # Cascodes (C over A, D over B) and dummies centred over the units below
+    # Cascodes (AC over A, BC over B) and dummies centred over the units below
     set rowt [stack_row $rowb [dict create A $devt B $devt X $dumt] $yt]
     set uc [row_units $rowt A]
     set ud [row_units $rowt B]

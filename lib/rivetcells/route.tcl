@@ -140,7 +140,7 @@ proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
         # Slot as wide as the unit stacked above
         if {[llength $hxs] > $i} {set hx [expr {max($hx, [lindex $hxs $i])}]}
         set cx [expr {$x + $hx}]
-        set pd [place $dev $cx $y [expr {$k eq "X" ? "DUMMY" : $k}]_$i]
+        set pd [place $dev $cx $y [unit_name $k $i]]
         dict set pd key $k
         dict set pd index $i
         lappend placed $pd
@@ -159,6 +159,14 @@ proc rivetcells::row {units pattern x0 y {gap 0.4} {hxs {}}} {
     }
     if {$wells ne ""} {paint nwell $wells}
     return [dict create units $placed bbox $bb]
+}
+
+# Instance name of a row unit, KEY_INDEX or DUMMY_INDEX for the X key. A
+# stacked row adds a suffix to its keys, because the centroid check groups
+# units by name and its groups must stay apart from the row below.
+proc rivetcells::unit_name {key index {suffix ""}} {
+    if {$key eq "X"} {return DUMMY_$index}
+    return $key${suffix}_$index
 }
 
 # N-well of a placed PMOS unit

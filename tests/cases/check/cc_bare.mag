@@ -1,0 +1,7 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1
+<< metal1 >>
+rect 0 0 100 100
+<< end >>

@@ -9,12 +9,12 @@ Each check is split in two. A core in plain Tcl takes rectangles in database uni
 | file              | contents                                                    |
 |-------------------|-------------------------------------------------------------|
 | run.tcl           | runs a front end in batch Magic and judges its exit         |
-| centroid.tcl      | centroid front end (instances and their bounding boxes)     |
-| centroid_core.tcl | group centroids, offsets and verdict                        |
+| centroid.tcl      | centroid front end (units and their device shapes)          |
+| centroid_core.tcl | arrays, group centroids, offsets and verdict                |
 | ring.tcl          | ring front end (flattened paint, sorted into classes)       |
 | ring_core.tcl     | ring tracing on a raster and verdict                        |
 | frontend.tcl      | layout loading shared by the front ends                     |
-| magfile.tcl       | .mag lint and reader, rectangle lists                       |
+| magfile.tcl       | .mag lint and reader, instance transforms, rectangle lists  |
 
 One database unit is one Magic internal unit, 5 nm in the ihp-sg13g2 tech. The front ends read the size back from Magic and print microns beside database units.
 
@@ -34,19 +34,30 @@ Every line a check prints starts with its name (`centroid:` or `ring:`). The las
 
 ## 3. Centroid check
 
-The units of an array are the instances of the top cell named GROUP_INDEX (for example C1P_0, C2N_11 or B_2). Instances named DUMMY_INDEX are dummies. The names that Magic gives unnamed instances (CELL_INDEX, where CELL is the instance's own cell) and every other name are counted but not weighed. All groups of the top cell form one array.
+The units of an array are the instances of the top cell named GROUP_INDEX (for example C1P_0, C2N_11 or AC_7). Instances named DUMMY_INDEX are dummies. The names that Magic gives unnamed instances (CELL_INDEX, where CELL is the instance's own cell) and every other name are counted but not weighed.
 
-Each unit is weighed by the area of its bounding box and placed at the box centre. The check fails when any two group centroids lie more than 1 database unit apart (Euclidean distance). The comparison is made in exact integer arithmetic, so a pair exactly 1 unit apart passes. The offending groups are those found in the most failing pairs. The output is given below.
+Each unit is weighed by its device shapes. Magic flattens the cell of the unit, the shapes on the device layers are kept, and each shape is moved by the instance's transform as the top cell's file gives it. Mirrored and rotated units are thus weighed where their devices lie, not at the centre of their cell. A unit with no device layer fails the check. The device layers are listed below.
+
+| device         | Magic layers                 |
+|----------------|------------------------------|
+| MOS transistor | nmos, pmos, hvnmos, hvpmos   |
+| MIM capacitor  | mimcap, mimcapcontact        |
+| poly resistor  | npolyres, ppolyres, xpolyres |
+
+The groups of a cell are sorted into arrays. Two groups belong to one array when the boxes around their device shapes overlap by some area, and a chain of such overlaps joins further groups. Groups that share no area cannot share a centroid, so the lower row of prim_cmirror (A and B) and its cascode row (AC and BC) are two arrays. A group alone in its array fails.
+
+Within an array the check fails when any two group centroids lie more than 1 database unit apart (Euclidean distance). The comparison is made in exact integer arithmetic, so a pair exactly 1 unit apart passes. The offending groups are every group alone and, in each array, the groups found in the most failing pairs. The output is given below.
 
 | line                                           | meaning                                  |
 |------------------------------------------------|------------------------------------------|
 | `CELL: N array units, N dummies, N other instances` | instance count by kind              |
-| `GROUP  UNITS  X  Y`                           | centroid of each group in database units |
-| `largest offset G to H: D dbu (D um), limit 1 dbu` | the largest pairwise offset          |
+| `GROUP  ARRAY  UNITS  X  Y`                    | array and centroid of each group, in database units |
+| `largest offset G to H: D dbu (D um), limit 1 dbu` | the largest offset in one array      |
 | `FAIL groups G and H differ by D dbu ...`      | one line per pair past the limit         |
+| `FAIL group G overlaps no other group`         | a group alone in its array               |
 | `FAIL offending group G`                       | the group (or groups) to move            |
 
-A layout with no array unit, or with one group only, fails. So does an arrayed instance (a Magic `array` use), which cannot be weighed unit by unit.
+A layout with no array unit, or with one group only, fails. So do an arrayed instance (a Magic `array` use), which cannot be weighed unit by unit, and an instance that is scaled or turned by other than a multiple of 90 degrees.
 
 ## 4. Ring check
 
@@ -75,7 +86,7 @@ A check that cannot reach a verdict fails with `FAIL cannot run:` and the reason
 
 ## 6. Limitations
 
-The centroid check weighs bounding boxes. Units whose device lies off the centre of their cell, and which are mirrored in one group but not in another, have coinciding boxes but not coinciding devices. tests/check_centroid.test holds this case (weight-1), and it fails. A cell that holds two arrays with the same group names is checked as one array.
+The centroid check tells arrays apart by area alone. When every unit of some groups of one array is moved away from the rest, so that these groups overlap none of the others, they form an array of their own and can pass. tests/check_centroid.test holds this case (array-9), and it fails. Two arrays that overlap are checked as one and fail. A unit whose only device is on another layer (a varactor, for example) fails as a unit without a device layer.
 
 The ring check judges the rings that are drawn. A ring that is missing altogether is not noticed while another ring still encloses the devices.
 
