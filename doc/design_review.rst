@@ -2,7 +2,7 @@
 Design review
 =============
 
-The table below lists every failing case found in the design review of the integrator plan (R1 to R11) and in its second review (S1 to S3), with its severity, its fix and the test or run that covers it.
+The table below lists every failing case of the Design review of the integrator plan (findings R1 to R11) and of its second review (cases S1 to S3), with its severity, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ The table below lists every failing case found in the design review of the integ
 Change review
 =============
 
-The OTA moved from the planned telescopic first stage to the folded cascode that the plan names as its alternative. The change was reviewed by a reviewer who had only the requirements, the plan and the change, and the table below holds the cases found, together with the case that caused the change.
+The OTA moved from the telescopic first stage of rivetcells architecture, section 2.3, to the folded cascode that the same section names as its alternative. A reviewer who had only the requirements, the architecture and a description of the change with its netlist worked cases through it, and the table below holds the cases found, together with the case that caused the change (D1).
 
 .. list-table::
    :header-rows: 1

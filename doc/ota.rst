@@ -5,7 +5,7 @@ OTA
 1. Design
 =========
 
-The OTA is the fully differential two-stage Miller amplifier of the input integrator. Its first stage is a folded cascode with a PMOS input pair, and its second stage is a PMOS common source with NMOS current-source loads. The first stage was planned as a PMOS-input telescopic cascode. With the kit's PSP models that stack needs about 1.1 V above the first-stage output, so at ss (1.08 V, 85 C) the tail sat about 90 mV inside triode, and no choice of input common mode or cascode bias gave every device 50 mV above Vdsat. The folded cascode is the alternative that the integrator plan names, and its review is kept in the design review table.
+The OTA is the fully differential two-stage Miller amplifier of the input integrator. Its first stage is a folded cascode with a PMOS input pair, and its second stage is a PMOS common source with NMOS current-source loads. The first stage was planned as a PMOS-input telescopic cascode. With the kit's PSP models that stack needs about 1.1 V above the first-stage output, so at ss (1.08 V, 85 C) the tail sat about 90 mV inside triode, and no choice of input common mode or cascode bias gave every device 50 mV above Vdsat. The folded cascode is the alternative that rivetcells architecture, section 2.3, names, and its review is kept in the design review table.
 
 The input pair XIP/XIN works at an input common mode (vcmi) of 0.25 V and is fed by the tail XT. Its drain currents fold into the NMOS sinks XKP/XKN. The NMOS cascodes XNCP/XNCN and the PMOS cascodes XPCP/XPCN meet at the first-stage outputs o1p and o1n, and the PMOS cascode sources XPSP/XPSN complete the branch. The second stage X2P/X2N drives the outputs against the NMOS loads X3P/X3N, whose gates are the pin ctrl. The switched-capacitor CMFB of the integrator drives ctrl. A rising output common mode raises ctrl and the loads then sink more current, so that loop has one inversion.
 
