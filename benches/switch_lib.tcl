@@ -177,14 +177,15 @@ proc switchbench::read_sweep {path} {
 # The row of greatest on-resistance, as {vin ron}
 proc switchbench::worst {rows} {
     if {![llength $rows]} { error "no on-resistance to choose from" }
-    set found ""
+    set values [dict create]
     foreach row $rows {
         if {[llength $row] != 2} { error "row is not vin ron: $row" }
-        lassign $row vin ron
-        if {![benchlib::is_number $vin] || ![benchlib::is_number $ron]} { error "row is not numeric: $row" }
-        if {$found eq "" || $ron > [lindex $found 1]} { set found $row }
+        if {![benchlib::is_number [lindex $row 0]] || ![benchlib::is_number [lindex $row 1]]} {
+            error "row is not numeric: $row"
+        }
+        dict set values {*}$row
     }
-    return $found
+    return [benchlib::greatest $values]
 }
 
 # Charge left on C1 by the turn-off (C)
