@@ -348,6 +348,51 @@ proc benchlib::ngspice {folder name deck} {
     return $text
 }
 
+#------------------------------------------------------------------------------
+# Cold starts
+#------------------------------------------------------------------------------
+
+# At ss, 1.08 V and -40 C ngspice's gmin and source stepping find no
+# operating point of the integrator from nothing. A cold start below
+# warm_below is therefore solved at warm_temp first, and the corner's own
+# point is searched from that one.
+namespace eval benchlib {
+    variable warm_below 0.0
+    variable warm_temp  27
+}
+
+# Temperature of the one .temp card of a model header
+proc benchlib::header_temp {text} {
+    set cards [regexp -all -inline -line -nocase {^\.temp\M.*$} $text]
+    if {[llength $cards] != 1} { error "the header holds [llength $cards] .temp cards, not 1" }
+    set words [regexp -all -inline {\S+} [lindex $cards 0]]
+    if {[llength $words] != 2 || ![is_number [lindex $words 1]]} {
+        error "the header's temperature card is not .temp and a number: [lindex $cards 0]"
+    }
+    return [lindex $words 1]
+}
+
+# A copy of the header at warm_temp, written into folder, for a corner
+# below warm_below; "" for any other corner
+proc benchlib::warm_header {header folder} {
+    variable warm_below
+    variable warm_temp
+    set text [readfile $header]
+    if {[header_temp $text] >= $warm_below} { return "" }
+    regsub -line -nocase {^\.temp\M.*$} $text ".temp $warm_temp" text
+    set path [file join $folder header_warm.spice]
+    writefile $path $text
+    return $path
+}
+
+# The log of a run named NAME_warm of the deck that command gives for the
+# warm header, for a corner that needs one; "" for any other corner
+proc benchlib::warm_start {header folder name command} {
+    set warm [warm_header $header $folder]
+    if {$warm eq ""} { return "" }
+    return [ngspice $folder ${name}_warm [{*}$command $warm]]
+}
+
 # Node voltages of an operating point printed by 'print all', as a dict of
 # node -> volts. The list starts after the line "name = ..." of the named
 # vector printed just before it; branch currents and device-internal nodes

@@ -52,6 +52,18 @@ proc fit::pwl {values scale offset shift} {
     return "pwl([join $points])"
 }
 
+# The kit's standard-cell netlist, for the clock and code buffers
+proc fit::stdcells {} {
+    set path [file join [benchlib::env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file isfile $path]} { error "kit standard-cell netlist not found: $path" }
+    return $path
+}
+
+# The block is driven as in the modulator: references, vcm and vcmi through
+# 100 ohm, each input leg through 100 ohm with 20 fF, clk from 100 ps edges
+# through sg13g2_buf_4 and the codes through sg13g2_buf_1. The buffers have
+# a supply of their own, which the supply current leaves out.
+#
 # The operating point is found with the summing nodes and ctrl fed at DC
 # through 1 GH inductors from servos, so that the integrator starts with the
 # differential output at zero and C2 without charge. The ctrl servo holds the
@@ -86,29 +98,42 @@ ect   servoc 0 vol='$offset + 2*((v(outp)+v(outn))/2 - ($target))'
         set servos ""
         dict for {name value} $start { append servos ".ic v($name)=$value\n" }
         set analysis "run\nlet vd = v(outp)-v(outn)\nlet out_cm = (v(outp)+v(outn))/2
-let sum_cm = (v(sump)+v(sumn))/2\nlet vin = v(inp)-v(inn)\nlet idd = -i(vsup)
+let sum_cm = (v(sump)+v(sumn))/2\nlet vin = v(inp_s)-v(inn_s)\nlet idd = -i(vsup)
 wrdata $folder/fit_wave.txt vd out_cm sum_cm vin idd"
         set tran ".tran {0.001/fbench} {$stop/fbench} 0 {0.005/fbench}"
     }
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @CELL@ $cell @NODES@ $nodes \
-        @DIVIDE@ $divide @VREF@ [expr {$vref/2.0}] @VCMI@ $vcmi @SERVOS@ $servos \
+        @CELLS@ [stdcells] @DIVIDE@ $divide @VREF@ [expr {$vref/2.0}] @VCMI@ $vcmi @SERVOS@ $servos \
         @ANALYSIS@ $analysis @TRAN@ $tran @TOLERANCE@ $fit::tolerance \
         @INP@ [pwl $u 0.5 vcm -0.25] @INN@ [pwl $u -0.5 vcm -0.25] @DACP@ $dacp @DACN@ $dacn] {* integrator fit at fclk/@DIVIDE@
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@CELLS@"
 .param fbench={fclk/@DIVIDE@} vcm={vdd/2} vcmi=@VCMI@ vref=@VREF@
-vsup  vdd   0 {vdd}
-vgnd  vss   0 0
-ibias vdd   ibias 20u
-vvcm  vcm   0 {vcm}
-vvcmi vcmi  0 {vcmi}
-vrefp vrefp 0 {vcm+vref}
-vrefn vrefn 0 {vcm-vref}
-vclk  clk   0 pulse({vdd} 0 {0.5/fbench} 50p 50p {0.5/fbench-100p} {1/fbench})
-vinp  inp   0 @INP@
-vinn  inn   0 @INN@
-vdacp dacp  0 @DACP@
-vdacn dacn  0 @DACN@
+vsup  vdd     0 {vdd}
+vgnd  vss     0 0
+vdrv  vdrv    0 {vdd}
+ibias vdd     ibias 20u
+vvcm  vcm_s   0 {vcm}
+rvcm  vcm_s   vcm   100
+vvcmi vcmi_s  0 {vcmi}
+rvcmi vcmi_s  vcmi  100
+vrefp vrefp_s 0 {vcm+vref}
+rrefp vrefp_s vrefp 100
+vrefn vrefn_s 0 {vcm-vref}
+rrefn vrefn_s vrefn 100
+vclk  clk_s   0 pulse({vdd} 0 {0.5/fbench} 100p 100p {0.5/fbench-100p} {1/fbench})
+xclk  clk     clk_s  vdrv vss sg13g2_buf_4
+vinp  inp_s   0 @INP@
+rinp  inp_s   inp   100
+cinp  inp     0     20f
+vinn  inn_s   0 @INN@
+rinn  inn_s   inn   100
+cinn  inn     0     20f
+vdacp dacp_s  0 @DACP@
+xdacp dacp    dacp_s vdrv vss sg13g2_buf_1
+vdacn dacn_s  0 @DACN@
+xdacn dacn    dacn_s vdrv vss sg13g2_buf_1
 xdut  @NODES@ @CELL@
 clp   outp  0 {cload}
 cln   outn  0 {cload}
@@ -123,6 +148,11 @@ set noaskquit
 .endc
 .end
 }]
+}
+
+# The first operating-point deck under another header
+proc fit::deck_at {netlist cell nodes folder divide u d header} {
+    return [deck $header $netlist $cell $nodes $folder $divide $u $d "" {0.45 vcm}]
 }
 
 # Codes on dacp (side 1) and dacn (side -1): +1 sets dacp, -1 sets dacn.
@@ -336,11 +366,18 @@ proc fit::run {header netlist cell folder divide codes fclk vdd} {
 
     # The first operating point starts from the one that an earlier run of
     # the same corner left beside this run's folder, because source stepping
-    # from nothing takes a quarter of a run. The second holds the common mode
-    # where the SC-CMFB settles without injection, out_cm - ctrl = vcm - vbcm.
+    # from nothing takes a quarter of a run, and else from a warm start
+    # below 0 C. The second holds the common mode where the SC-CMFB settles
+    # without injection, out_cm - ctrl = vcm - vbcm.
     set cache [op_cache $folder]
+    set guess [read_op $cache]
+    if {$guess eq ""} {
+        set log [benchlib::warm_start $header $folder $name \
+            [list fit::deck_at $exposed $cell $nodes $folder $divide $u $d]]
+        if {$log ne ""} { set guess [dict remove [benchlib::node_voltages $log out_cm] out_cm] }
+    }
     set log [benchlib::ngspice $folder ${name}_op1 \
-        [deck $header $exposed $cell $nodes $folder $divide $u $d "" {0.45 vcm} [read_op $cache]]]
+        [deck $header $exposed $cell $nodes $folder $divide $u $d "" {0.45 vcm} $guess]]
     set first [dict remove [benchlib::node_voltages $log out_cm] out_cm]
     write_op $cache $first
     set ctrl [dict get $first ctrl]

@@ -192,6 +192,11 @@ proc loop::nodeset {log} {
     return [dict create cards [join $cards \n] ctrl [dict get $voltages ctrl]]
 }
 
+# The operating-point deck of one phase and output under another header
+proc loop::deck_at {netlist cell nodes folder phase vod header} {
+    return [deck $header $netlist $cell $nodes $folder $phase $vod {} 0]
+}
+
 # Runs one phase at one output, starting from the nodeset of a neighbouring
 # point; returns the responses, the supply current and the new nodeset
 proc loop::run {header netlist cell nodes folder phase vod {start ""} {keys ""}} {
@@ -204,7 +209,10 @@ proc loop::run {header netlist cell nodes folder phase vod {start ""} {keys ""}}
     # A cold start runs the operating point alone first, because every
     # analysis after it would search for it again from scratch
     if {$start eq ""} {
-        set log [benchlib::ngspice $here ${name}_op [deck $header $netlist $cell $nodes $here $phase $vod {} 0]]
+        set log [benchlib::warm_start $header $here $name \
+            [list loop::deck_at $netlist $cell $nodes $here $phase $vod]]
+        if {$log ne ""} { set start [nodeset $log] }
+        set log [benchlib::ngspice $here ${name}_op [deck $header $netlist $cell $nodes $here $phase $vod {} 0 $start]]
         set start [nodeset $log]
     }
     set log [benchlib::ngspice $here $name [deck $header $netlist $cell $nodes $here $phase $vod $keys $full $start]]

@@ -246,4 +246,67 @@ test printed-garbled {a printed value that is not a number fails} -body {
     benchlib::printed "pm_deg = nan\n" pm_deg
 } -returnCodes error -match glob -result {*not a number*}
 
+#------------------------------------------------------------------------------
+# Cold starts
+#------------------------------------------------------------------------------
+
+set header_lines {{.lib cornerMOSlv.lib mos_ss} {.option seed=1} {.temp TEMP} {.param vdd=1.08}}
+
+proc header_at {name temp} {
+    return [makeFile [string map [list TEMP $temp] [join $::header_lines \n]] $name]
+}
+
+test warm-cold {just below 0 C the copy is at 27 C and otherwise the same} -body {
+    set folder [makeDirectory warm_cold]
+    set path [benchlib::warm_header [header_at cold.spice -0.1] $folder]
+    list [file tail $path] [split [string trim [benchlib::readfile $path]] \n]
+} -result {header_warm.spice {{.lib cornerMOSlv.lib mos_ss} {.option seed=1} {.temp 27} {.param vdd=1.08}}}
+
+test warm-zero {at 0 C no warm start is made} -body {
+    benchlib::warm_header [header_at zero.spice 0] [makeDirectory warm_zero]
+} -result {}
+
+test warm-hot {at 85 C no warm start is made} -body {
+    benchlib::warm_header [header_at hot.spice 85] [makeDirectory warm_hot]
+} -result {}
+
+test warm-no-temp {a header without a .temp card fails} -body {
+    benchlib::warm_header [makeFile ".param vdd=1.08\n" notemp.spice] [makeDirectory warm_none]
+} -returnCodes error -result {the header holds 0 .temp cards, not 1}
+
+test warm-two-temps {a header with two .temp cards fails} -body {
+    benchlib::warm_header [makeFile ".temp -40\n.temp 27\n" twotemps.spice] [makeDirectory warm_two]
+} -returnCodes error -result {the header holds 2 .temp cards, not 1}
+
+test warm-garbled {a temperature that is not a number fails} -body {
+    benchlib::warm_header [header_at garbled.spice cold] [makeDirectory warm_garbled]
+} -returnCodes error -match glob -result {*not .temp and a number*}
+
+test warm-missing {a missing header fails} -body {
+    benchlib::warm_header [file join [temporaryDirectory] noheader.spice] [makeDirectory warm_missing]
+} -returnCodes error -match glob -result {*couldn't open*}
+
+# ngspice is replaced by a stand-in that records the run and its deck
+proc warm_runs {temp} {
+    set ::runs {}
+    rename ::benchlib::ngspice ::benchlib::ngspice_real
+    proc ::benchlib::ngspice {folder name deck} {
+        lappend ::runs $name $deck
+        return "log of $name"
+    }
+    set folder [makeDirectory warm_runs_$temp]
+    set status [catch {benchlib::warm_start [header_at runs_$temp.spice $temp] $folder op {format "deck on %s"}} result]
+    rename ::benchlib::ngspice {}
+    rename ::benchlib::ngspice_real ::benchlib::ngspice
+    return -code $status [list $result [llength $::runs] [lindex $::runs 0] [file tail [lindex $::runs 1]]]
+}
+
+test warm-start-cold {a cold corner runs the deck once on the warm header} -body {
+    warm_runs -40
+} -result {{log of op_warm} 2 op_warm header_warm.spice}
+
+test warm-start-hot {a warm corner runs nothing} -body {
+    warm_runs 85
+} -result {{} 0 {} {}}
+
 cleanupTests

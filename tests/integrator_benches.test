@@ -327,6 +327,43 @@ test charge-garbled {a log without a transfer fails} -body {
 } -returnCodes error -match glob -result {value of tn is not a number*}
 
 #------------------------------------------------------------------------------
+# Fit deck
+#------------------------------------------------------------------------------
+
+proc fit_deck {} {
+    fit::deck header.spice netlist.spice integrator "vdd vss" $::scratch 1 {0.1 -0.1} {} ""
+}
+
+proc card {deck name} {
+    set found [regexp -all -inline -line "^$name\\s.*$" $deck]
+    return [regexp -all -inline {\S+} [lindex $found 0]]
+}
+
+test fit-deck-drive {sources through 100 ohm, clock and codes through kit buffers} -body {
+    set deck [fit_deck]
+    list [card $deck rvcm] [card $deck rrefp] [card $deck rinp] [card $deck cinp] \
+         [lrange [card $deck xclk] 1 end] [lrange [card $deck xdacp] 1 end]
+} -result {{rvcm vcm_s vcm 100} {rrefp vrefp_s vrefp 100} {rinp inp_s inp 100} {cinp inp 0 20f} {clk clk_s vdrv vss sg13g2_buf_4} {dacp dacp_s vdrv vss sg13g2_buf_1}}
+
+test fit-deck-supply {the measured supply feeds the block and its bias alone} -body {
+    set deck [fit_deck]
+    set users {}
+    foreach line [split $deck \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lsearch -exact [lrange $words 1 end-1] vdd] >= 0} { lappend users [lindex $words 0] }
+    }
+    lsort $users
+} -result {ibias vsup xdut}
+
+test fit-stdcells-nokit {a kit without its standard-cell netlist fails} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $::scratch nokit]
+    set status [catch {fit::stdcells} message]
+    set ::env(PDK_ROOT) $saved
+    list $status $message
+} -match glob -result {1 {kit standard-cell netlist not found: *nokit*}}
+
+#------------------------------------------------------------------------------
 # Supply rejection
 #------------------------------------------------------------------------------
 
