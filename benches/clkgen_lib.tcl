@@ -34,6 +34,7 @@ namespace eval clkbench {
     variable devices {
         tg_n    {vmid sg13_lv_nmos w=100u l=0.13u ng=20}
         tg_p    {vmid sg13_lv_pmos w=160u l=0.13u ng=32}
+        tg_pw   {vmid sg13_lv_pmos w=160u l=0.13u ng=32}
         nsw     {vcmi sg13_lv_nmos w=40u  l=0.13u ng=8}
         dummy   {vcmi sg13_lv_nmos w=20u  l=0.13u ng=4}
         cmfb_n  {vmid sg13_lv_nmos w=10u  l=0.13u ng=2}
@@ -42,10 +43,14 @@ namespace eval clkbench {
         phi     50f
     }
 
+    # Load devices whose body is not their supply rail: the input and
+    # code-0 gates have their n-wells on vcm
+    variable wells {tg_pw vmid}
+
     # Load of every output
     variable loads {
         p1    {tg_n tg_n cmfb_n wire}
-        p1b   {tg_p tg_p cmfb_p wire}
+        p1b   {tg_pw tg_pw cmfb_p wire}
         p1e   {nsw nsw wire}
         p1eb  {dummy dummy dummy dummy wire}
         p2    {cmfb_n wire}
@@ -57,7 +62,7 @@ namespace eval clkbench {
         rm    {tg_n tg_n wire}
         rmb   {tg_p tg_p wire}
         r0    {tg_n tg_n wire}
-        r0b   {tg_p tg_p wire}
+        r0b   {tg_pw tg_pw wire}
         phi1  {phi}
         phi2  {phi}
     }
@@ -148,6 +153,7 @@ proc clkbench::code_pwl {bit sets} {
 # Load cards of every output
 proc clkbench::load_cards {} {
     variable devices
+    variable wells
     variable loads
     set cards {}
     dict for {net kinds} $loads {
@@ -160,6 +166,7 @@ proc clkbench::load_cards {} {
             } else {
                 lassign $device node model
                 set bulk [expr {[string match *pmos $model] ? "vdd" : "vss"}]
+                if {[dict exists $wells $kind]} { set bulk [dict get $wells $kind] }
                 lappend cards "xl_${net}_$k $node $net $node $bulk $model [lrange $device 2 end] m=1"
             }
             incr k

@@ -18,9 +18,12 @@ namespace eval switchbench {
 
     # The top-plate switch gets what the transmission gate leaves of the
     # phase-2 time constant, so that the pair stays within tau_limit.
+    # prim_tgate_mid is prim_tgate as the integrator's input and code-0
+    # gates use it, n-well on vdd/2 and swept 0.25 V either side of it.
     variable cells {
-        prim_tgate   {ports {a b clk clkb vdd vss} low 0.1  high -0.1 ron_limit 150.0}
-        prim_nswitch {ports {a b clk clkb vss}     low 0.15 high 0.4  ron_limit 124.0}
+        prim_tgate     {cell prim_tgate   ports {a b clk clkb vdd vss}  low 0.1   high -0.1 ron_limit 150.0}
+        prim_tgate_mid {cell prim_tgate   ports {a b clk clkb vmid vss} low -0.25 high 0.25 from mid ron_limit 150.0}
+        prim_nswitch   {cell prim_nswitch ports {a b clk clkb vss}      low 0.15  high 0.4  ron_limit 124.0}
     }
 
     variable corners {
@@ -40,12 +43,20 @@ proc switchbench::cell {name key} {
     return [dict get $cells $name $key]
 }
 
-# Input range of a cell at supply vdd. A negative high end counts down from vdd.
+# Input range of a cell at supply vdd. A negative high end counts down from
+# vdd, and a cell swept from mid takes both ends from vdd/2.
 proc switchbench::range {name vdd} {
+    variable cells
     if {![benchlib::is_number $vdd] || $vdd <= 0} { error "supply is not a positive number: $vdd" }
     set low [cell $name low]
     set high [cell $name high]
-    if {$high < 0} { set high [expr {round(($vdd + $high)*1e4)/1e4}] }
+    if {[dict exists $cells $name from]} {
+        if {[cell $name from] ne "mid"} { error "$name is swept from [cell $name from], not mid" }
+        set low [expr {round(($vdd/2.0 + $low)*1e4)/1e4}]
+        set high [expr {round(($vdd/2.0 + $high)*1e4)/1e4}]
+    } elseif {$high < 0} {
+        set high [expr {round(($vdd + $high)*1e4)/1e4}]
+    }
     if {$high <= $low} { error "input range of $name is empty at vdd = $vdd" }
     return [list $low $high]
 }
@@ -88,7 +99,7 @@ proc switchbench::spiceinit {folder} {
 #------------------------------------------------------------------------------
 
 proc switchbench::instance {name} {
-    return "xdut [join [cell $name ports]] $name"
+    return "xdut [join [cell $name ports]] [cell $name cell]"
 }
 
 # Both clocks are static here. A is swept and B follows it by the probe step.
@@ -102,6 +113,7 @@ proc switchbench::ron_deck {name header netlist vdd output} {
 .include "@HEADER@"
 .include "@NETLIST@"
 vsup  vdd  0 {vdd}
+vmid  vmid 0 {vdd/2}
 vgnd  vss  0 0
 vclk  clk  0 {vdd}
 vclkb clkb 0 0
@@ -132,6 +144,7 @@ proc switchbench::charge_deck {name header netlist vin clocked} {
 .include "@HEADER@"
 .include "@NETLIST@"
 vsup  vdd  0 {vdd}
+vmid  vmid 0 {vdd/2}
 vgnd  vss  0 0
 vclk  clk  0 pwl(0 {vdd} 1n {vdd} {1n+@EDGE@} 0)
 vclkb clkb 0 @RISE@

@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] switch_lib.tcl]
 
 if {$argc != 1} {
-    puts stderr "usage: tclsh benches/switch_ron.tcl prim_tgate|prim_nswitch"
+    puts stderr "usage: tclsh benches/switch_ron.tcl prim_tgate|prim_tgate_mid|prim_nswitch"
     exit 2
 }
 set name [lindex $argv 0]

@@ -149,7 +149,7 @@ Every port is labelled on metal in the top cell. The outputs leave on the right 
 4.1 Sign-off
 ------------
 
-The figures below come from ``signoff run build/scratch/clkgen.toml``, a configuration that includes signoff/integrator.limits.toml and adds the cell, the bench benches/clkgen.tcl, the rows of section 5 and the fault decode_11. They were taken on the netlist that signoff extracted from the layout (Magic, wiring capacitance) at the three corners of the specification. The kit's DRC deck, LVS with sizes and extraction pass on the cell. Non-overlap, early lead and edges are the same at 50 MHz and 100 MHz, so they are given once.
+The figures below come from ``signoff run signoff/integrator.toml`` at the commit that adds this text, on the netlist that signoff extracted from the layout (Magic, wiring capacitance), at the four corners of the specification. The kit's DRC deck, LVS with sizes and extraction pass on the cell. Non-overlap, early lead and edges are the same at 50 MHz and 100 MHz, so they are given once.
 
 .. list-table::
    :header-rows: 1
@@ -158,36 +158,46 @@ The figures below come from ``signoff run build/scratch/clkgen.toml``, a configu
      - tt
      - ss
      - ff
+     - ss_cold
    * - Least non-overlap
-     - 0.386 ns
-     - 0.614 ns
-     - 0.254 ns
+     - 0.387 ns
+     - 0.615 ns
+     - 0.255 ns
+     - 0.588 ns
    * - Greatest non-overlap
      - 0.400 ns
      - 0.638 ns
      - 0.263 ns
+     - 0.612 ns
    * - Least early lead
      - 0.233 ns
      - 0.353 ns
      - 0.163 ns
+     - 0.326 ns
    * - Slowest 10-90 % edge
      - 0.250 ns
      - 0.353 ns
-     - 0.175 ns
+     - 0.178 ns
+     - 0.332 ns
    * - Supply current at 50 MHz
-     - 0.146 mA
-     - 0.126 mA
-     - 0.169 mA
+     - 0.148 mA
+     - 0.127 mA
+     - 0.171 mA
+     - 0.127 mA
    * - Supply current at 100 MHz
-     - 0.292 mA
-     - 0.252 mA
-     - 0.338 mA
+     - 0.296 mA
+     - 0.254 mA
+     - 0.343 mA
+     - 0.254 mA
    * - Decoder faults at 50 MHz and 100 MHz
+     - 0
      - 0
      - 0
      - 0
 
 The least non-overlap at every corner lies between phi1 turning off and p2e turning on. Most of the supply current charges the switch gates. With every external load removed, the extracted cell draws 0.042 mA at tt and 50 MHz, and with only the 20 fF wiring loads it draws 0.057 mA.
+
+At 50 MHz the decoded gates of phase 2 rise 2.25 ns after clk falls at ss_cold, 2.37 ns at ss and 1.50 ns at tt, so the generator takes no more of phase 2 at the cold corner than at the hot one.
 
 4.2 Edges at ss
 ---------------
@@ -204,14 +214,14 @@ The 10-90 % edge times of every output at ss, 50 MHz, from the same run, are lis
      - 0.349 ns, 0.353 ns
      - 0.310 ns, 0.316 ns
    * - p1, p1b
-     - 0.296 ns, 0.295 ns
-     - 0.279 ns, 0.339 ns
+     - 0.296 ns, 0.306 ns
+     - 0.279 ns, 0.351 ns
    * - p2e, p2eb
      - 0.342 ns, 0.342 ns
      - 0.306 ns, 0.308 ns
    * - p2, p2b
      - 0.329 ns, 0.178 ns
-     - 0.253 ns, 0.310 ns
+     - 0.256 ns, 0.309 ns
    * - rp, rpb
      - 0.279 ns, 0.277 ns
      - 0.262 ns, 0.318 ns
@@ -219,20 +229,20 @@ The 10-90 % edge times of every output at ss, 50 MHz, from the same run, are lis
      - 0.283 ns, 0.280 ns
      - 0.266 ns, 0.321 ns
    * - r0, r0b
-     - 0.283 ns, 0.277 ns
-     - 0.266 ns, 0.319 ns
+     - 0.283 ns, 0.288 ns
+     - 0.266 ns, 0.331 ns
    * - phi1, phi2
-     - 0.227 ns, 0.215 ns
-     - 0.203 ns, 0.174 ns
+     - 0.230 ns, 0.215 ns
+     - 0.206 ns, 0.174 ns
 
 5. Verification
 ===============
 
-benches/clkgen.tcl runs the cell in ngspice with every output loaded by the MOS devices of section 2, their channels tied to vdd/2 (transmission gates and CMFB switches) or 0.25 V (NMOS switches), and the wiring and phi loads as capacitors. The clock has 50 ps edges. The run starts in phase 2 with code 00 and then takes the codes 10, 01, 11 and 00, each set a quarter period after a clock rise, in the middle of phase 1. The bench measures from the first clock fall to half a period after the last rise.
+benches/clkgen.tcl runs the cell in ngspice with every output loaded by the MOS devices of section 2, their channels tied to vdd/2 (transmission gates and CMFB switches) or 0.25 V (NMOS switches), and the wiring and phi loads as capacitors. The PMOS loads on p1b and r0b have their bodies on vdd/2, as the integrator's input and code-0 gates have their n-wells on vcm. The clock has 50 ps edges. The run starts in phase 2 with code 00 and then takes the codes 10, 01, 11 and 00, each set a quarter period after a clock rise, in the middle of phase 1. The bench measures from the first clock fall to half a period after the last rise.
 
 A gate pair turns off when the later of the gate and its complement crosses vdd/2, and turns on when the earlier one does. The non-overlap at a clock edge is the first gate of the new phase turning on less the last gate of the old phase turning off, with phi1 and phi2 counted as gates of their phases. The early lead is the first main gate starting to turn off less the last early gate done turning off. A decoder fault is a sampled instant at which two decoded gates are asserted, or one together with a phase-1 gate, or a phase 2 at whose middle the asserted decoded gate is not the one that the code selects. A pair is asserted when its gate is above vdd/2 or its complement below it. The bench prints nonoverlap_min_ns, nonoverlap_max_ns, early_lead_min_ns, edge_max_ns, idd_ma (the mean over the four measured periods) and decode_faults. It fails when a gate does not switch, switches twice in one edge or switches only one half of its pair, and when its reading of one crossing differs from ngspice's own measurement by more than 1 ps.
 
-The rows of the scratch configuration are listed below.
+The rows of signoff/integrator.toml that hold the cell are listed below.
 
 .. list-table::
    :header-rows: 1

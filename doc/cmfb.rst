@@ -223,7 +223,7 @@ The wiring capacitance from ctrl to each other net in the same netlist is listed
 4.2 Replica bias
 ----------------
 
-benches/cmfb_bias.tcl runs the extracted CMFB with the OTA's schematic netlist (build/netlist/ota.spice) at one corner. The clocks are frozen in phase 1, so vbcm is the replica's own output and ctrl sees only Cc and the open phase-2 switch. A bench servo on ctrl, through a 1 GH inductor, holds the OTA's output common mode at vcm = vdd/2, and a second servo on the OTA inputs holds the differential output at zero. The bench prints vbcm_v, ctrl_v, cm_offset_mv = 1000 (vbcm - ctrl), the held output common mode outcm_v and the replica's supply current replica_ua. It fails when the servo leaves the output common mode more than 1 mV from vcm. The figures below come from ``signoff sim CONFIG cmfb_bias --corner tt`` (and ss, ff) on the extracted netlist, with a scratch configuration holding the bench and the row cmfb_cm_offset (at least -50 mV, at most 50 mV).
+benches/cmfb_bias.tcl runs the extracted CMFB with the OTA's schematic netlist (build/netlist/ota.spice) at one corner. The clocks are frozen in phase 1, so vbcm is the replica's own output and ctrl sees only Cc and the open phase-2 switch. A bench servo on ctrl, through a 1 GH inductor, holds the OTA's output common mode at vcm = vdd/2, and a second servo on the OTA inputs holds the differential output at zero. The bench prints vbcm_v, ctrl_v, cm_offset_mv = 1000 (vbcm - ctrl), the held output common mode outcm_v and the replica's supply current replica_ua. It fails when the servo leaves the output common mode more than 1 mV from vcm. The figures at tt, ss and ff below come from ``signoff sim CONFIG cmfb_bias --corner tt`` (and ss, ff) on the extracted netlist, with a scratch configuration holding the bench and the row cmfb_cm_offset (at least -50 mV, at most 50 mV). Those at ss_cold (ss, 1.08 V, -40 C) come from ``signoff run signoff/integrator.toml`` at the commit that adds that column.
 
 .. list-table::
    :header-rows: 1
@@ -232,26 +232,32 @@ benches/cmfb_bias.tcl runs the extracted CMFB with the OTA's schematic netlist (
      - tt
      - ss
      - ff
+     - ss_cold
    * - vbcm
      - 0.4263 V
      - 0.4519 V
      - 0.4031 V
+     - 0.4732 V
    * - ctrl at vcm
      - 0.4320 V
      - 0.4770 V
      - 0.3922 V
+     - 0.4794 V
    * - Common-mode offset vbcm - ctrl
      - -5.7 mV
      - -25.1 mV
      - +10.9 mV
+     - -6.2 mV
    * - Output common mode held
      - 0.59994 V
      - 0.54009 V
      - 0.65980 V
+     - 0.54010 V
    * - Replica supply current
      - 47.1 uA
      - 43.5 uA
      - 51.6 uA
+     - 42.2 uA
 
 The offset moves by 36 mV from ss to ff. A schematic run with an ideal 25 uA source feeding XR4 in place of the mirror gave -1.2 mV, -9.1 mV and +6.0 mV, so most of the spread comes from the mirror current. That current rises with vdd through the drain voltage of XR1, which is 0.56 V at ss and 0.84 V at ff against 0.37 V and 0.33 V on XB1. PMOS pairs of 1 um and 2 um length did not narrow the spread in the same runs. With the offsets above the output common mode settles about 25 mV above vcm at ss, which is outside the 10 mV window that the integrator's start-up and fit benches allow (rivetcells architecture, sections 2.4 and 6.3).
 

@@ -182,7 +182,7 @@ The cases below were found while the integrator was built and measured. Each is 
      - With the phase-1 top-plate switch at the full 40 um, the part of its channel charge that reaches the top plate at turn-off follows the input switch's signal-dependent resistance. The schematic integrator lost 0.13 % of gain beyond its finite-gain error, and the agreement ratio of the gain error read 5.3.
      - high
      - The phase-1 top-plate switch is a separate cell of 5 um (prim_nswitch_s). At 10 um the ratio read 1.9, at 5 um 1.49 on the schematic.
-     - Row gain_error_agreement, which still reads 1.61 on the extracted integrator and stays on the pending list.
+     - Row gain_error_agreement at tt, which reads 1.19 on the extracted integrator.
    * - E2
      - Magic's one card per finger made the extracted integrator run four times slower, and merging each device into one card with ng fingers dropped the gate-end overlap of all but one finger pair (14 fF less Cgd on the second-stage device, about 2 degrees of phase margin at ff).
      - medium
@@ -197,9 +197,14 @@ The cases below were found while the integrator was built and measured. Each is 
      - With code steps of 0.25 V every cycle the OTA slews at ss, and the feedback gain of the fit with codes reads 0.17 % from its ideal value against 0.1 %.
      - medium
      - Open. It is the settling case D2 with larger steps.
-     - Row feedback_gain at ss, on the pending list.
+     - Row feedback_gain, on the pending list at ss, 1.08 V, -40 C.
    * - E5
      - The array's sumn and t1n leave 28.6 um and 37 um right of the centre line, where sump and t1p leave 8.2 um and 12.4 um left of it, so inside the array the n-side summing node carries 113.5 fF against 70.5 fF.
      - low
      - Open. Mirrored pin positions in the array's map would balance them; the integrator's own wiring adds equal parasitics on both sides.
      - Not covered by a row; the fit is differential and sees the mean.
+   * - E6
+     - At ss, 1.08 V, -40 C the mid-supply transmission gates reached 794 ohm, and the gain error 0.73 %.
+     - high
+     - Their n-wells sit on vcm, which gives 270 ohm.
+     - Rows gain_error and gain_error_ss_cold.

@@ -33,10 +33,13 @@ The block holds the cells listed below, each with its own datasheet or primitive
      - non-overlapping phases, early phases, complements and the reference decoder (doc/clkgen.rst)
    * - xsip, xsin
      - prim_tgate
-     - input switches, inp and inn to the C1 bottom plates in phase 1
-   * - xs0p/n, xspp/n, xsmp/n
+     - input switches, inp and inn to the C1 bottom plates in phase 1, n-well on vcm
+   * - xs0p, xs0n
      - prim_tgate
-     - reference switches, C1 bottom plates to vcm (code 0), vrefp or vrefn (codes +1 and -1) in phase 2
+     - code-0 switches, C1 bottom plates to vcm in phase 2, n-well on vcm
+   * - xspp/n, xsmp/n
+     - prim_tgate
+     - reference switches, C1 bottom plates to vrefp or vrefn (codes +1 and -1) in phase 2, n-well on vdd
    * - xt1p, xt1n
      - prim_nswitch_s
      - top plates to vcmi in the early phase 1, NMOS 5 um / 0.13 um with half-size dummies
@@ -45,6 +48,8 @@ The block holds the cells listed below, each with its own datasheet or primitive
      - top plates to the summing nodes in the early phase 2, NMOS 40 um / 0.13 um with half-size dummies
 
 The phase-1 top-plate switch is an eighth of the phase-2 one. When it opens, part of its channel charge reaches the top plate through C1 and the input switch, whose resistance follows the input, and at the full size this cost 0.13 % of gain beyond the finite-gain error (design review case E1).
+
+The input and code-0 switches work within 0.25 V of mid-supply, where both devices of a transmission gate are close to threshold at ss, 1.08 V and -40 C. With its n-well on vdd the gate reaches 794 ohm there, too much for the C1 bottom plates to settle to vcm within phase 2. The n-wells of these four gates are therefore tied to vcm, which removes the PMOS body effect and gives 270 ohm at the same corner (doc/primitives.rst, section 6). A bottom plate at vrefp forward-biases the junction on its side by 0.25 V, which conducts under 5 nA at every corner. The reference switches never work at mid-supply and keep their n-wells on vdd.
 
 The code is decoded as listed below, and the transferred charge is C1 (u - d Vref) with Vref = vrefp - vrefn.
 
@@ -122,7 +127,7 @@ The pins are listed below. The references, vcm, vcmi and the bias current come f
 3. Layout
 =========
 
-cells/integrator/layout.tcl places the built subcells and wires them, reading every pin from the subcells' built views. The array sits at the top centre with the four top-plate switches mirrored below it, the OTA under them, a bank of four transmission gates on each side of the OTA, and the CMFB and the clock generator at the bottom. Every clock runs on its own 0.8 um track up both edges, and a vss shield runs down the axis between the summing nodes. The block measures 157.5 um by 313.9 um (49,446 um2), so the area stretch row of 30,000 um2 is missed, and the subcells alone take about 31,100 um2.
+cells/integrator/layout.tcl places the built subcells and wires them, reading every pin from the subcells' built views. The array sits at the top centre with the four top-plate switches mirrored below it, the OTA under them, a bank of four transmission gates on each side of the OTA, and the CMFB and the clock generator at the bottom. Every clock runs on its own 0.8 um track up both edges, and a vss shield runs down the axis between the summing nodes. The n-well rings of the input and code-0 gates run on Metal1 to the vcm lane beside their bank, and those of the reference gates to the vdd rail at the edge. The block measures 157.5 um by 313.9 um (49,446 um2), so the area stretch row of 30,000 um2 is missed, and the subcells alone take about 31,100 um2.
 
 Every port is labelled at the cell edge, and the inner nets sump, sumn, t1p, t1n, c1p, c1n, ctrl and vbcm are labelled in the top cell for the benches. lef/integrator.lef is the abstract that lef/write_lef.tcl writes with Magic, every wire but the pins under obstructions, and signoff holds the committed copy equal to the built one.
 
@@ -131,7 +136,7 @@ In the extraction, the summing nodes and top plates couple less than 0.1 fF to t
 4. Benches
 ==========
 
-Every bench runs on the integrator extracted by Magic with wiring capacitance, whose finger cards benches/pexmerge.tcl merges into one m card per device (Magic's 1031 cards into 206), because the benches then run about four times faster. A run of the OTA's rows on both netlists gave the same figures to 0.1 deg and 0.1 dB.
+Every bench runs on the integrator extracted by Magic with wiring capacitance, whose finger cards benches/pexmerge.tcl merges into one m card per device (Magic's 1031 cards into 206), because the benches then run about four times faster. A run of the OTA's rows on both netlists gave the same figures to 0.1 deg and 0.1 dB. Below 0 C ngspice finds no operating point of the integrator from nothing, so every bench solves a cold start at 27 C first and searches the corner's own point from it.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +149,7 @@ Every bench runs on the integrator extracted by Magic with wiring capacitance, w
      - Clocks frozen in phase 1 (clk high) and in phase 2 (clk low) with code 0. The loop is broken at the OTA's input gates with Tian probes driven in antiphase, and the CMFB loop at the gates of the OTA's load devices on ctrl. The summing nodes and ctrl reach DC through 1 GH inductors from bench servos. Phase 2 is swept over -0.5 V to +0.5 V in 0.1 V steps, phase 1 at -0.5 V, 0 and +0.5 V. Every row takes the worse phase.
    * - fit
      - benches/fit.tcl
-     - The operating point is found with the servos, then the clocked run starts from it with every node given as .ic. After two cycles, 17 samples at the end of each phase 2 are fitted to v[n] = p v[n-1] + a u[n-1] + b u[n-2] + c over 16 transitions, and the gain error is taken from a + b. The run fails on a sample beyond 0.5 V, an output common mode that moved by more than 10 mV before the first sample, or a summing-node common mode more than 10 mV from vcmi.
+     - The block is driven as in the modulator: vrefp, vrefn, vcm and vcmi through 100 ohm, each input leg through 100 ohm with 20 fF, clk from 100 ps edges through sg13g2_buf_4, dacp and dacn through sg13g2_buf_1, and 50 fF on phi1 and phi2. The buffers have their own supply. The operating point is found with the servos, then the clocked run starts from it with every node given as .ic. After two cycles, 17 samples at the end of each phase 2 are fitted to v[n] = p v[n-1] + a u[n-1] + b u[n-2] + c over 16 transitions, and the gain error is taken from a + b. The run fails on a sample beyond 0.5 V, an output common mode that moved by more than 10 mV before the first sample, or a summing-node common mode more than 10 mV from vcmi.
    * - fitcode
      - benches/fit.tcl -codes 1
      - As fit, with a pseudorandom tri-level code in pairs and a code term in the fit; feedback_ratio is -g/(a Vref).
@@ -168,7 +173,7 @@ The fit's time step control (reltol 5e-4, trtol 40) moved a + b by 4e-6 and p by
 5.1 Sign-off
 ------------
 
-The figures below come from ``signoff run signoff/integrator.toml`` on the extracted integrator, at the three corners of the specification, at commit e22e02b. The kit's DRC deck, LVS with pins and sizes, extraction and the LEF check pass on the integrator and its own cells.
+The figures below come from ``signoff run signoff/integrator.toml`` on the extracted integrator, at the four corners of the specification, at the commit that adds this text. The run ended in SIGNOFF OPEN, with feedback_gain and the OTA's headroom at ss_cold on the pending list. The kit's DRC deck, LVS with pins and sizes, extraction and the LEF check pass on the integrator and its own cells. The corner ss_cold is ss at 1.08 V and -40 C, with res and cap wcs.
 
 .. list-table::
    :header-rows: 1
@@ -178,53 +183,70 @@ The figures below come from ``signoff run signoff/integrator.toml`` on the extra
      - tt
      - ss
      - ff
+     - ss_cold
    * - dc_loop_gain (1 kHz, worse phase)
      - at least 60 dB
      - 70.5 dB
      - 67.5 dB
      - 72.4 dB
+     - 70.3 dB
    * - phase_margin (worse phase)
      - at least 60 deg
      - 71.2 deg
      - 76.6 deg
      - 64.3 deg
+     - 74.4 deg
    * - phase_margin_ff (own, the same row at ff alone)
      - at least 60 deg
      -
      -
      - 64.3 deg
+     -
    * - swing_loop_gain (-0.5 V to +0.5 V)
      - at least 54 dB
      - 69.2 dB
      - 64.9 dB
      - 71.5 dB
+     - 68.9 dB
    * - pole_error (1-p)
      - at most 0.1 %
-     - 0.0028 %
-     - -0.0060 %
-     - -0.0085 %
+     - 0.0019 %
+     - -0.0041 %
+     - -0.0067 %
+     - -0.0092 %
    * - pole_error_low (own)
      - at least -0.1 %
-     - 0.0028 %
-     - -0.0060 %
-     - -0.0085 %
+     - 0.0019 %
+     - -0.0041 %
+     - -0.0067 %
+     - -0.0092 %
    * - gain_error, abs((a + b)/a0 - 1)
      - at most 0.5 %
-     - 0.049 %
-     - 0.288 %
-     - 0.021 %
+     - 0.036 %
+     - 0.243 %
+     - 0.013 %
+     - 0.153 %
+   * - gain_error_ss_cold (own, the same row at ss_cold alone)
+     - at most 0.5 %
+     -
+     -
+     -
+     - 0.153 %
    * - supply_current
      - at most 2.5 mA
      - 2.08 mA
      - 2.06 mA
-     - 2.09 mA
+     - 2.10 mA
+     - 1.82 mA
    * - feedback_gain (own)
      - at most 0.1 %
-     - 0.038 %
-     - 0.181 %
-     - 0.024 %
+     - 0.005 %
+     - 0.007 %
+     - 0.003 %
+     - 0.285 %, missed
    * - cmfb_sign and loop_sign (own)
      - negative feedback
+     - yes
      - yes
      - yes
      - yes
@@ -233,8 +255,11 @@ The figures below come from ``signoff run signoff/integrator.toml`` on the extra
      - 97.5 deg
      - 97.0 deg
      - 96.2 deg
+     - 92.2 deg
 
-The worse phase is phase 1 for the phase margin at every corner (phase 2 gives 76.3 deg, 80.8 deg and 71.8 deg) and phase 2 for the gain. The crossover is 219 MHz in phase 1 and 130 MHz in phase 2 at tt, and 102 MHz in phase 2 at ss.
+The worse phase is phase 1 for the phase margin at every corner (phase 2 gives 76.1 deg, 80.2 deg, 71.7 deg and 84.5 deg) and phase 2 for the gain. The crossover is 219 MHz in phase 1 and 130 MHz in phase 2 at tt, 102 MHz in phase 2 at ss and 135 MHz at ss_cold.
+
+The fit's residue is 9 uV rms at tt, 17 uV at ss, 11 uV at ff and 50 uV at ss_cold. The feedback gain of the fit with codes misses at ss_cold, where the fit's residue is 0.88 mV, because the code steps make the OTA slew (cases D2 and E4); at ss the residue is 1.7 mV, so its 0.007 % there rests on a poor fit.
 
 The 40 mismatch samples at tt give the figures below. The gain-error row takes mean plus three sigma of the absolute value.
 
@@ -246,18 +271,18 @@ The 40 mismatch samples at tt give the figures below. The gain-error row takes m
      - Result
    * - pole_error_mc, every sample
      - at most 0.1 %
-     - -0.0012 % to 0.0082 % (mean 0.0027 %, sigma 0.0021 %)
+     - -0.0031 % to 0.0067 % (mean 0.0022 %, sigma 0.0019 %)
    * - pole_error_low_mc, every sample
      - at least -0.1 %
-     - -0.0012 % least
+     - -0.0031 % least
    * - gain_error_mc, mean plus 3 sigma
      - at most 0.5 %
-     - 0.166 % (signed gain error -0.057 % mean, 0.040 % sigma)
+     - 0.147 % (signed gain error -0.042 % mean, 0.042 % sigma)
 
 5.2 Agreement
 -------------
 
-The agreement bench at tt gives the figures below. Both rows stand on the pending list.
+The agreement bench at tt gives the figures below. Both rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -267,20 +292,20 @@ The agreement bench at tt gives the figures below. Both rows stand on the pendin
      - Prediction from T_eff and capacitances
      - Ratio (0.67 to 1.5)
    * - gain error against a_ext
-     - -0.0489 %
+     - -0.0360 %
      - -0.0304 %
-     - 1.61
+     - 1.19
    * - pole error 1-p
-     - 0.0059 %
+     - 0.0060 %
      - 0.0089 %
-     - 0.66
+     - 0.68
 
-T_eff is 70.3 dB, the feedback factor 0.584 and a_ext 0.49999 (-0.003 % from the drawn 0.5). The same bench on the schematic netlist gave 1.49 and 1.32. The gain error beyond the finite-gain part, 0.019 %, and the pole error's shortfall are of the size of the top-plate switches' charge, which case E1 reduced but did not remove. A phase-2 switch of half the size left the gain ratio at 1.62 and lowered the pole ratio to 0.37.
+T_eff is 70.3 dB, the feedback factor 0.584 and a_ext 0.49999 (-0.003 % from the drawn 0.5). The gain error beyond the finite-gain part and the pole error's shortfall are of the size of the top-plate switches' charge, which case E1 reduced but did not remove. The pole ratio lies close to its lower limit and moves with small changes of the phase-2 timing, so a change to the clock generator or the top-plate switches must be checked against it.
 
 5.3 Start-up and stretch rows
 -----------------------------
 
-From outputs and ctrl at 0 V and from both at vdd, the output common mode ends 20.18 mV and 20.17 mV above vcm after 50 cycles at tt (row startup_cm, 0.011 mV apart). From ctrl at vdd the CMFB needs about 40 cycles, because each phase 2 moves ctrl by Cs over the 2 pF of the load gates. The settled common mode lies 20 mV above vcm because the CMFB switches' charge and the replica offset of case E3 move its equilibrium.
+From outputs and ctrl at 0 V and from both at vdd, the output common mode ends 20.61 mV and 20.60 mV above vcm after 50 cycles at tt (row startup_cm, 0.010 mV apart). From ctrl at vdd the CMFB needs about 40 cycles, because each phase 2 moves ctrl by Cs over the 2 pF of the load gates. The settled common mode lies 20 mV above vcm because the CMFB switches' charge and the replica offset of case E3 move its equilibrium.
 
 The stretch rows read as listed below.
 
@@ -292,18 +317,18 @@ The stretch rows read as listed below.
      - Result
    * - gain_error_100mhz
      - at most 0.5 %
-     - 1.33 % (tt), 18.1 % (ss), 0.23 % (ff)
+     - 1.24 % (tt), 24.7 % (ss), 0.19 % (ff), 28.1 % (ss_cold)
    * - area
      - under 30,000 um2
      - 49,446 um2
    * - psrr (1 MHz, worse phase)
      - at least 60 dB
-     - 60.2 dB at tt (phase 1; 64.1 dB in phase 2), from ``signoff sim signoff/integrator.toml psrr --corner tt``
+     - 60.2 dB (tt), 62.0 dB (ss), 60.0 dB (ff), 62.2 dB (ss_cold)
    * - ktc_noise_agreement
      -
      - no bench yet
 
-The integrator's a + b = 0.49975 and p = 0.99997 at tt are read from the report by the MASH model (doc/model.rst), which then loses 0.2 dB of SQNR without correction.
+The integrator's a + b = 0.49982 and p = 0.99998 at tt are read from the report by the MASH model (doc/model.rst), which then loses 0.07 dB of SQNR without correction (``python3 model/mash.py --report`` on the run's report.json).
 
 5.4 Faults
 ----------
@@ -334,7 +359,7 @@ signoff simulates a project extraction only when it matches the schematic, so un
 6. Time
 =======
 
-The benches' run times on the shared eight-core machine during the sign-off run above are listed below, with the number of runs that one sign-off makes. CI's own times on two cores are printed by .ci/run.
+The benches' run times on the shared eight-core machine during the sign-off run above are listed below, with the number of runs that one sign-off makes. Below 0 C each cold start adds a warm operating point of a few seconds. CI's own times on two cores are printed by .ci/run.
 
 .. list-table::
    :header-rows: 1
@@ -342,18 +367,21 @@ The benches' run times on the shared eight-core machine during the sign-off run 
    * - Bench
      - Runs
      - Seconds per run
-   * - fit (3 corners, 40 samples, 3 at 100 MHz)
-     - 46
-     - 60 to 70
+   * - fit (4 corners, 40 samples, 4 at 100 MHz)
+     - 48
+     - 36 to 62
    * - fitcode
-     - 3
-     - 60 to 70
+     - 4
+     - about 60
    * - loop
-     - 3
-     - 150 to 200
+     - 4
+     - 110 to 150
    * - agree
      - 1
-     - about 360
+     - about 220
    * - startup
      - 1
      - about 240
+   * - psrr
+     - 4
+     - about 25

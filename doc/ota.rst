@@ -57,7 +57,7 @@ All ports are labelled on Metal2 in the top cell. The inner nets o1p, o1n, vcm1,
 4.1 Sign-off
 ------------
 
-The figures below come from ``signoff run signoff/integrator.toml`` at the commit that adds this text, at the three corners of the specification. The benches ran on the OTA extracted by Magic with wiring capacitance, whose finger cards benches/pexmerge.tcl merges into one m-multiplied card per device. A run of the same rows on Magic's netlist with one card per finger gave the same figures to 0.1 deg and 0.1 dB. The kit's DRC deck, LVS with sizes and extraction pass on the OTA. The rows are the project's own, with the integrator's limits applied to the OTA in the bench's networks (benches/ota_loop.tcl and benches/ota_op.tcl). The phase-2 network holds C1 on the summing nodes and the phase-1 network leaves it out, and the phase-1 rows are measured at zero output.
+The figures at tt, ss and ff below come from ``signoff run signoff/integrator.toml`` at the commit that adds this text, and those at ss_cold (ss, 1.08 V, -40 C) from the same command at the commit that adds that column. The benches ran on the OTA extracted by Magic with wiring capacitance, whose finger cards benches/pexmerge.tcl merges into one m-multiplied card per device. A run of the same rows on Magic's netlist with one card per finger gave the same figures to 0.1 deg and 0.1 dB. The kit's DRC deck, LVS with sizes and extraction pass on the OTA. The rows are the project's own, with the integrator's limits applied to the OTA in the bench's networks (benches/ota_loop.tcl and benches/ota_op.tcl). The phase-2 network holds C1 on the summing nodes and the phase-1 network leaves it out, and the phase-1 rows are measured at zero output.
 
 .. list-table::
    :header-rows: 1
@@ -67,39 +67,46 @@ The figures below come from ``signoff run signoff/integrator.toml`` at the commi
      - tt
      - ss
      - ff
+     - ss_cold
      - Least margin
    * - Loop gain at 1 kHz, phase 2
      - at least 60 dB
      - 70.6 dB
      - 67.4 dB
      - 73.9 dB
+     - 70.3 dB
      - 7.4 dB (ss)
    * - Loop gain at 1 kHz, phase 1
      - at least 60 dB
      - 73.5 dB
      - 70.3 dB
      - 76.8 dB
+     - 73.2 dB
      - 10.3 dB (ss)
    * - Phase margin, phase 2
      - at least 60 deg
      - 75.9 deg
      - 79.8 deg
      - 70.8 deg
+     - 81.1 deg
      - 10.8 deg (ff)
    * - Phase margin, phase 1
      - at least 60 deg
      - 71.8 deg
      - 77.4 deg
      - 64.6 deg
+     - 76.2 deg
      - 4.6 deg (ff)
    * - Lowest loop gain over -0.5 V to +0.5 V, phase 2
      - at least 54 dB
      - 69.3 dB
      - 64.7 dB
      - 73.0 dB
+     - 68.7 dB
      - 10.7 dB (ss)
    * - Loop sign at 1 kHz, both phases
      - negative feedback
+     - yes
      - yes
      - yes
      - yes
@@ -109,9 +116,11 @@ The figures below come from ``signoff run signoff/integrator.toml`` at the commi
      - 54.8 deg
      - 58.9 deg
      - 50.3 deg
+     - 57.4 deg
      - 5.3 deg (ff)
    * - First-stage common-mode loop sign at 1 kHz
      - negative feedback
+     - yes
      - yes
      - yes
      - yes
@@ -121,21 +130,24 @@ The figures below come from ``signoff run signoff/integrator.toml`` at the commi
      - 0.092
      - 0.096
      - 0.111
+     - 0.091
      - 0.889 (ff)
    * - Least Vds minus Vdsat
      - at least 50 mV
      - 58.5 mV
      - 52.3 mV
      - 56.3 mV
-     - 2.3 mV (ss)
+     - 36.7 mV, missed
+     - -13.3 mV (ss_cold)
    * - Supply current
      - at most 2.0 mA
      - 1.81 mA
      - 1.82 mA
      - 1.78 mA
+     - 1.57 mA
      - 0.18 mA (ss)
 
-The same run gives the loop crossovers below and a first-stage common-mode loop gain of 42.5 dB to 47.3 dB.
+The same runs give the loop crossovers below and a first-stage common-mode loop gain of 42.5 dB to 47.3 dB.
 
 .. list-table::
    :header-rows: 1
@@ -144,18 +156,21 @@ The same run gives the loop crossovers below and a first-stage common-mode loop 
      - tt
      - ss
      - ff
+     - ss_cold
    * - 2
      - 133 MHz
      - 103 MHz
      - 178 MHz
+     - 134 MHz
    * - 1
      - 206 MHz
      - 159 MHz
      - 276 MHz
+     - 220 MHz
 
 The planted fault stage2_half (X2P and X2N halved) is caught in both phases. Its phase margin at ff is 57.8 deg in phase 2 and 53.4 deg in phase 1, and at tt 63.2 deg and 59.5 deg, from a run with one card per finger. The configuration holds the fault against the phase-2 row only.
 
-The phase-1 margin at ff, the common-mode loop margin at ff and the headroom at ss are the thin rows. The phase-2 crossover at ss is below the 230 MHz that the integrator's settling budget assumes, which the design review keeps open as case D2.
+The phase-1 margin at ff, the common-mode loop margin at ff and the headroom at ss are the thin rows. At ss_cold the headroom misses by 13.3 mV, at two devices with the output at -0.5 V, and the row stands on the pending list. The phase-2 crossover at ss is below the 230 MHz that the integrator's settling budget assumes, which the design review keeps open as case D2.
 
 4.2 Sizing prediction
 ---------------------

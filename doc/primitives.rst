@@ -278,10 +278,12 @@ The switches are sized so that the two switches in the phase-2 path add at most 
 
 The switch benches hold the integrator's sizes, prim_tgate and prim_nswitch. The small and large transmission gates halve and double both widths, and their on-resistance was not simulated.
 
+At ss, 1.08 V and -40 C both devices of the transmission gate are near threshold at mid-rail, and it reaches 794 ohm with its n-well on vdd (row tgate_ron_cold). The integrator's input and code-0 gates work within 0.25 V of vdd/2 and have their n-wells on vcm, which the bench switch_tgate_mid holds as prim_tgate with its n-well on vdd/2, swept from vdd/2 - 0.25 V to vdd/2 + 0.25 V. Without the PMOS body effect the gate reaches 270 ohm at that corner (stretch row tgate_ron_mid_cold). The 150 ohm limit holds for neither, so tgate_ron_cold stands on the pending list.
+
 6. Results
 ==========
 
-The figures below come from ``signoff run signoff/primitives.toml`` at the commit that adds this text, which ended in SIGNOFF PASS at the corners tt, ss and ff. All 23 cells passed the kit's DRC deck, LVS with sizes and extraction, and all three planted faults (c2_open_via, centroid_move, ring_cut) were caught. The benches ran on the extracted netlists. The rows and their worst values over the sizes that each bench measures are listed below.
+The figures below come from ``signoff run signoff/primitives.toml`` at the corners tt, ss and ff, at the commit that adds this text, which ended in SIGNOFF PASS. All 23 cells passed the kit's DRC deck, LVS with sizes and extraction, and all three planted faults (c2_open_via, centroid_move, ring_cut) were caught. Since the rows at ss and -40 C were added the run ends in SIGNOFF OPEN, with tgate_ron_cold on the pending list. The benches ran on the extracted netlists. The rows and their worst values over the sizes that each bench measures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +324,21 @@ The figures below come from ``signoff run signoff/primitives.toml`` at the commi
      - 100.4 ohm
      - 24.7 ohm
      - prim_nswitch only
+
+The rows at ss, 1.08 V and -40 C read as listed below, from ``signoff run signoff/primitives.toml`` at the commit that adds this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss at -40 C
+   * - tgate_ron_cold (0.1 V to vdd - 0.1 V, n-well on vdd)
+     - at most 150 ohm
+     - 793.6 ohm at 0.56 V, missed
+   * - tgate_ron_mid_cold (vdd/2 - 0.25 V to vdd/2 + 0.25 V, n-well on vdd/2), stretch
+     - at most 150 ohm
+     - 269.8 ohm at 0.53 V
 
 The ratio error of every array size on its worse side is listed below.
 

@@ -422,6 +422,13 @@ test loads-count {p1 carries two gates, the CMFB switch and wiring} -body {
     llength [regexp -all -inline -line {^\S+_p1_\d+ } [clkbench::load_cards]]
 } -result 4
 
+test loads-wells {the input and code-0 PMOS loads sit on vmid, the reference ones on vdd} -body {
+    set cards [clkbench::load_cards]
+    lmap net {p1b r0b rpb rmb} {
+        lindex [regexp -inline -line "^xl_${net}_0 \\S+ \\S+ \\S+ (\\S+) " $cards] 1
+    }
+} -result {vmid vmid vdd vdd}
+
 #------------------------------------------------------------------------------
 # Bench on behavioural stand-ins
 #------------------------------------------------------------------------------

@@ -124,6 +124,22 @@ test range-tgate {the gate is swept to 0.1 V from either rail} -body {
     list [switchbench::range prim_tgate 1.08] [switchbench::range prim_tgate 1.32]
 } -result {{0.1 0.98} {0.1 1.22}}
 
+test range-tgate-mid {the gate with its n-well on vdd/2 is swept 0.25 V either side of it} -body {
+    list [switchbench::range prim_tgate_mid 1.08] [switchbench::range prim_tgate_mid 1.32]
+} -result {{0.29 0.79} {0.41 0.91}}
+
+test instance-tgate-mid {the mid-supply gate is prim_tgate with its n-well on vmid} -body {
+    switchbench::instance prim_tgate_mid
+} -result {xdut a b clk clkb vmid vss prim_tgate}
+
+test range-from-garbled {a cell swept from anything but mid fails} -body {
+    set saved $switchbench::cells
+    dict set switchbench::cells prim_tgate_mid from vdd
+    catch {switchbench::range prim_tgate_mid 1.08} message
+    set switchbench::cells $saved
+    set message
+} -result {prim_tgate_mid is swept from vdd, not mid}
+
 test range-nswitch {the NMOS switch is swept around vcmi} -body {
     switchbench::range prim_nswitch 1.08
 } -result {0.15 0.4}

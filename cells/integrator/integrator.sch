@@ -10,6 +10,7 @@ S {}
 E {}
 T {Ports} -1640 -660 0 0 0.4 0.4 {}
 T {Input and reference switches} -640 -780 0 0 0.4 0.4 {}
+T {n-wells of xsip, xsin, xs0p and xs0n on vcm} -640 -810 0 0 0.25 0.25 {}
 T {Top-plate switches} -640 -180 0 0 0.4 0.4 {}
 T {OTA} -60 -140 0 0 0.4 0.4 {}
 T {C1 and C2 array} -60 -540 0 0 0.4 0.4 {}
@@ -90,28 +91,28 @@ C {lab_pin.sym} -640 -700 0 0 {name=l66 lab=inp}
 C {lab_pin.sym} -560 -700 0 1 {name=l67 lab=c1p}
 C {lab_pin.sym} -600 -740 0 0 {name=l68 lab=p1}
 C {lab_pin.sym} -600 -660 0 0 {name=l69 lab=p1b}
-C {lab_pin.sym} -610 -740 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} -610 -740 0 0 {name=l70 lab=vcm}
 C {lab_pin.sym} -590 -660 0 1 {name=l71 lab=vss}
 C {prim_tgate/prim_tgate.sym} -350 -700 0 0 {name=xsin}
 C {lab_pin.sym} -390 -700 0 0 {name=l72 lab=inn}
 C {lab_pin.sym} -310 -700 0 1 {name=l73 lab=c1n}
 C {lab_pin.sym} -350 -740 0 0 {name=l74 lab=p1}
 C {lab_pin.sym} -350 -660 0 0 {name=l75 lab=p1b}
-C {lab_pin.sym} -360 -740 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} -360 -740 0 0 {name=l76 lab=vcm}
 C {lab_pin.sym} -340 -660 0 1 {name=l77 lab=vss}
 C {prim_tgate/prim_tgate.sym} -600 -550 0 0 {name=xs0p}
 C {lab_pin.sym} -640 -550 0 0 {name=l78 lab=c1p}
 C {lab_pin.sym} -560 -550 0 1 {name=l79 lab=vcm}
 C {lab_pin.sym} -600 -590 0 0 {name=l80 lab=r0}
 C {lab_pin.sym} -600 -510 0 0 {name=l81 lab=r0b}
-C {lab_pin.sym} -610 -590 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} -610 -590 0 0 {name=l82 lab=vcm}
 C {lab_pin.sym} -590 -510 0 1 {name=l83 lab=vss}
 C {prim_tgate/prim_tgate.sym} -350 -550 0 0 {name=xs0n}
 C {lab_pin.sym} -390 -550 0 0 {name=l84 lab=c1n}
 C {lab_pin.sym} -310 -550 0 1 {name=l85 lab=vcm}
 C {lab_pin.sym} -350 -590 0 0 {name=l86 lab=r0}
 C {lab_pin.sym} -350 -510 0 0 {name=l87 lab=r0b}
-C {lab_pin.sym} -360 -590 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} -360 -590 0 0 {name=l88 lab=vcm}
 C {lab_pin.sym} -340 -510 0 1 {name=l89 lab=vss}
 C {prim_tgate/prim_tgate.sym} -600 -400 0 0 {name=xspp}
 C {lab_pin.sym} -640 -400 0 0 {name=l90 lab=c1p}

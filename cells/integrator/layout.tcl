@@ -23,16 +23,18 @@ namespace eval integrator {
     variable dc_width     0.6
     variable rail_width   2.0
 
-    # Transmission gates of each bank from the top, with the net on each pin
+    # Transmission gates of each bank from the top, with the net on each pin.
+    # The gates that work at mid-supply have their n-well (pin vdd) on vcm,
+    # which removes the PMOS body effect there.
     variable banks {
-        p {xsip {a inp b c1p clk p1 clkb p1b}
-           xs0p {a c1p b vcm clk r0 clkb r0b}
-           xspp {a c1p b vrefp clk rp clkb rpb}
-           xsmp {a c1p b vrefn clk rm clkb rmb}}
-        n {xsin {a inn b c1n clk p1 clkb p1b}
-           xs0n {a c1n b vcm clk r0 clkb r0b}
-           xspn {a c1n b vrefn clk rp clkb rpb}
-           xsmn {a c1n b vrefp clk rm clkb rmb}}
+        p {xsip {a inp b c1p clk p1 clkb p1b vdd vcm}
+           xs0p {a c1p b vcm clk r0 clkb r0b vdd vcm}
+           xspp {a c1p b vrefp clk rp clkb rpb vdd vdd}
+           xsmp {a c1p b vrefn clk rm clkb rmb vdd vdd}}
+        n {xsin {a inn b c1n clk p1 clkb p1b vdd vcm}
+           xs0n {a c1n b vcm clk r0 clkb r0b vdd vcm}
+           xspn {a c1n b vrefn clk rp clkb rpb vdd vdd}
+           xsmn {a c1n b vrefp clk rm clkb rmb vdd vdd}}
     }
 
     # Top-plate switches of each side, outer one first, and their cells
@@ -569,9 +571,29 @@ proc integrator::route_banks {} {
                     dict lappend ys $side.$net [bus_to $name $bus $side outer $x]
                 }
             }
+
+            # n-well ring on a port lane, on Metal1 under the lanes between
+            set net [dict get $nets vdd]
+            if {$net ne "vdd"} {
+                dict lappend ys $side.$net [well_to $name $side [side_x $side [at [list port $net]]]]
+            }
         }
     }
     return $ys
+}
+
+# Metal1 from the outer side of a gate's n-well ring to a Metal3 lane at x.
+# Returns the y.
+proc integrator::well_to {inst side x} {
+    lassign [pin_rect $inst vdd] x0 y0 x1 y1
+    set y [rivetcells::snap [expr {($y0 + $y1) / 2.0}]]
+    if {$side eq "p"} {
+        rivetcells::paint m1 [rivetcells::r [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x0 + 0.16}] [expr {$y + 0.15}]]
+    } else {
+        rivetcells::paint m1 [rivetcells::r [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]]
+    }
+    rivetcells::via $x $y m1 m3 h v
+    return $y
 }
 
 #------------------------------------------------------------------------------
@@ -966,16 +988,18 @@ proc integrator::route_supplies {} {
         rivetcells::paint m1 [rivetcells::r [expr {$x - 0.5}] $yb [expr {$x + 0.5}] $ry1]
     }
 
-    # Transmission gates: n-well ring out to the edge rail, substrate ring
-    # in to the vss rail beside the OTA
+    # Transmission gates: n-well ring out to the edge rail unless it is on
+    # a port lane, substrate ring in to the vss rail beside the OTA
     foreach side {p n} {
         foreach {name nets} [dict get $banks $side] {
             lassign [pin_rect $name vdd] nx0 ny0 nx1 ny1
             set y [expr {($ny0 + $ny1) / 2.0}]
-            if {$side eq "p"} {
-                rivetcells::paint m1 [rivetcells::r -$x0 [expr {$y - 0.15}] [expr {$nx0 + 0.16}] [expr {$y + 0.15}]]
-            } else {
-                rivetcells::paint m1 [rivetcells::r [expr {$nx1 - 0.16}] [expr {$y - 0.15}] $x0 [expr {$y + 0.15}]]
+            if {[dict get $nets vdd] eq "vdd"} {
+                if {$side eq "p"} {
+                    rivetcells::paint m1 [rivetcells::r -$x0 [expr {$y - 0.15}] [expr {$nx0 + 0.16}] [expr {$y + 0.15}]]
+                } else {
+                    rivetcells::paint m1 [rivetcells::r [expr {$nx1 - 0.16}] [expr {$y - 0.15}] $x0 [expr {$y + 0.15}]]
+                }
             }
             lassign [pin_rect $name vss] px0 py0 px1 py1
             set y [expr {($py0 + $py1) / 2.0}]
