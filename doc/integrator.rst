@@ -136,7 +136,7 @@ In the extraction, the summing nodes and top plates couple less than 0.1 fF to t
 4. Benches
 ==========
 
-Every bench runs on the integrator extracted by Magic with wiring capacitance, whose finger cards benches/pexmerge.tcl merges into one m card per device (Magic's 1031 cards into 206), because the benches then run about four times faster. A run of the OTA's rows on both netlists gave the same figures to 0.1 deg and 0.1 dB. Below 0 C ngspice finds no operating point of the integrator from nothing, so every bench solves a cold start at 27 C first and searches the corner's own point from it.
+Every bench runs on the integrator extracted by Magic with wiring capacitance, whose finger cards benches/pexmerge.tcl merges into one m card per device (Magic's 1031 cards into 206), because the benches then run about four times faster. A run of the OTA's rows on both netlists gave the same figures to 0.1 deg and 0.1 dB. Below 0 C ngspice finds no operating point of the integrator from nothing, so the fit, loop and supply-rejection benches solve a cold start at 27 C first and search the corner's own point from it.
 
 .. list-table::
    :header-rows: 1
