@@ -12,6 +12,16 @@ namespace eval agree {
     # the fit runs here with settling complete
     variable divide    10
     variable frequency 1e6
+
+    # The fit starts after this many cycles of zero input. From the servoed
+    # operating point the SC-CMFB moves the output common mode by some
+    # 10 mV over about ten cycles, and a fit that starts in that move takes
+    # part of the decaying differential drift into p.
+    variable settle    40
+
+    # Input draws: the fit bench's own (seed 1, whose ratios are the rows
+    # gain_error_agreement and pole_error_agreement) and one more
+    variable seeds     {1 2}
 }
 
 #------------------------------------------------------------------------------
@@ -105,7 +115,7 @@ proc agree::capacitance {header netlist cell folder} {
 #------------------------------------------------------------------------------
 
 proc agree::measure {header netlist cell folder fclk vdd} {
-    variable divide
+    variable seeds
 
     # loop gain over the swing, phase 2
     lassign [loop::prepare $netlist $cell $folder] probed nodes
@@ -125,25 +135,44 @@ proc agree::measure {header netlist cell folder fclk vdd} {
     set table [lsort -real -index 0 $table]
 
     set charge [capacitance $header $netlist $cell $folder]
-    set fit::tolerance {reltol=1e-4 trtol=7}
-    set fit [fit::run $header $netlist $cell $folder $divide 0 $fclk $vdd]
-    set loop_gain [agreelib::t_eff $table [dict get $fit samples]]
-
     # The differential fit sees the mean of the two sides
     set a_ext [expr {([dict get $charge p a_ext] + [dict get $charge n a_ext])/2.0}]
     set beta [expr {([dict get $charge p beta] + [dict get $charge n beta])/2.0}]
-    set prediction [agreelib::predict $loop_gain $a_ext 1.0 [expr {1.0/$beta - 1.0 - $a_ext}]]
-    set ratios [agreelib::ratios $fit $prediction]
-
-    return [dict merge $ratios [dict create \
-        a_fit [dict get $fit a] b_fit [dict get $fit b] p_fit [dict get $fit p] \
+    set out [dict create \
         a_ext $a_ext a_ext_p [dict get $charge p a_ext] a_ext_n [dict get $charge n a_ext] \
-        beta $beta t_eff_db [expr {20.0*log10($loop_gain)}] \
-        pole_error_pred_pct [expr {100.0*[dict get $prediction pole_error]}] \
-        gain_error_pred_pct [expr {100.0*[dict get $prediction gain_error]}] \
-        pole_error_fit_pct [dict get $fit pole_error_pct] \
-        gain_error_ext_pct [expr {100.0*(([dict get $fit a] + [dict get $fit b])/$a_ext - 1.0)}] \
-        wiring_error_pct [expr {100.0*($a_ext/0.5 - 1.0)}]]]
+        beta $beta wiring_error_pct [expr {100.0*($a_ext/0.5 - 1.0)}]]
+
+    foreach seed $seeds {
+        set fit [settled_fit $header $netlist $cell $folder $fclk $vdd $seed]
+        set loop_gain [agreelib::t_eff $table [dict get $fit samples]]
+        set prediction [agreelib::predict $loop_gain $a_ext 1.0 [expr {1.0/$beta - 1.0 - $a_ext}]]
+        set figures [dict merge [agreelib::ratios $fit $prediction] [dict create \
+            a_fit [dict get $fit a] b_fit [dict get $fit b] p_fit [dict get $fit p] \
+            t_eff_db [expr {20.0*log10($loop_gain)}] \
+            pole_error_pred_pct [expr {100.0*[dict get $prediction pole_error]}] \
+            gain_error_pred_pct [expr {100.0*[dict get $prediction gain_error]}] \
+            pole_error_fit_pct [dict get $fit pole_error_pct] \
+            gain_error_ext_pct [expr {100.0*(([dict get $fit a] + [dict get $fit b])/$a_ext - 1.0)}] \
+            out_cm_offset_mv [dict get $fit out_cm_fitted_mv] residual_uv [dict get $fit residual_uv]]]
+        set suffix [expr {$seed == 1 ? "" : "_seed$seed"}]
+        dict for {key value} $figures { dict set out $key$suffix $value }
+    }
+    return $out
+}
+
+# The fit bench's run with the fit starting after settle cycles of zero
+# input, at fclk/divide, with the tighter time-step control and the input
+# of the given draw
+proc agree::settled_fit {header netlist cell folder fclk vdd seed} {
+    variable divide
+    variable settle
+    set saved [list $fit::tolerance $fit::warmup $fit::seed]
+    set fit::tolerance {reltol=1e-4 trtol=7}
+    set fit::warmup $settle
+    set fit::seed $seed
+    set status [catch {fit::run $header $netlist $cell $folder $divide 0 $fclk $vdd} result options]
+    lassign $saved fit::tolerance fit::warmup fit::seed
+    return -options $options $result
 }
 
 #------------------------------------------------------------------------------

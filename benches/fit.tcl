@@ -7,8 +7,10 @@ source [file join [file dirname [info script]] fitlib.tcl]
 source [file join [file dirname [info script]] loop.tcl]
 
 namespace eval fit {
-    # cycles before the first fitted sample, samples, input draw
+    # cycles of zero input before the first fitted sample, samples, input
+    # draw; the bench rules below are read at the end of cycle check
     variable warmup    2
+    variable check     2
     variable samples   17
     variable seed      1
     variable amplitude 0.3
@@ -235,20 +237,25 @@ proc fit::mean {rows column from to} {
 }
 
 # Samples at the end of each phase 2 (the rise of clk, before the clock
-# generator opens the phase-2 switches), and the inputs as set up for the
-# phase 1 that follows
+# generator opens the phase-2 switches), the inputs as set up for the
+# phase 1 that follows, and the common modes for the bench rules at the end
+# of cycle check, which lies at or before the first sample
 proc fit::sample {rows period} {
     variable warmup
     variable samples
+    variable check
+    if {$check > $warmup} { error "the bench rules at cycle $check come after the first sample at cycle $warmup" }
     set v {}
     set u {}
     for {set k 0} {$k < $samples} {incr k} {
         lappend v [at $rows 1 [expr {($warmup + $k)*$period - 0.002*$period}]]
         lappend u [at $rows 4 [expr {($warmup + $k - 0.1)*$period}]]
     }
-    set first [expr {$warmup*$period - 0.002*$period}]
+    set first [expr {$check*$period - 0.002*$period}]
+    set fitted [expr {$warmup*$period - 0.002*$period}]
     return [dict create v $v u $u \
         out_cm_start [at $rows 2 0] out_cm [at $rows 2 $first] sum_cm [at $rows 3 $first] \
+        out_cm_fitted [at $rows 2 $fitted] \
         idd [mean $rows 5 [expr {$warmup*$period}] [expr {($warmup + $samples - 1)*$period}]]]
 }
 
@@ -258,6 +265,7 @@ proc fit::sample {rows period} {
 
 # Bench rules, then the fit. A rule that fails ends the bench with an error.
 proc fit::figures {sampled d vdd} {
+    variable check
     variable vout_limit
     variable drift_limit
     variable sum_limit
@@ -272,11 +280,11 @@ proc fit::figures {sampled d vdd} {
     if {$largest > $vout_limit} { error "a sample reached $largest V, beyond $vout_limit V" }
     set drift [expr {[dict get $sampled out_cm] - [dict get $sampled out_cm_start]}]
     if {abs($drift) > $drift_limit} {
-        error "the output common mode moved by [expr {$drift*1e3}] mV before the first sample"
+        error "the output common mode moved by [expr {$drift*1e3}] mV in the first $check cycles"
     }
     set sum_offset [expr {[dict get $sampled sum_cm] - $vcmi}]
     if {abs($sum_offset) > $sum_limit} {
-        error "the summing-node common mode is [expr {$sum_offset*1e3}] mV from vcmi at the first sample"
+        error "the summing-node common mode is [expr {$sum_offset*1e3}] mV from vcmi at the end of cycle $check"
     }
 
     set fit [fitlib::fit [dict get $sampled v] [dict get $sampled u] $d]
@@ -285,6 +293,7 @@ proc fit::figures {sampled d vdd} {
         residual_uv [expr {[dict get $fit residual_rms]*1e6}] condition [dict get $fit condition] \
         vout_max_v $largest out_cm_drift_mv [expr {$drift*1e3}] \
         out_cm_offset_mv [expr {([dict get $sampled out_cm] - $vdd/2.0)*1e3}] \
+        out_cm_fitted_mv [expr {([dict get $sampled out_cm_fitted] - $vdd/2.0)*1e3}] \
         sum_cm_offset_mv [expr {$sum_offset*1e3}] idd_ma [expr {[dict get $sampled idd]*1e3}]]
     if {[llength $d]} {
         dict set out g [dict get $fit g]
@@ -362,7 +371,7 @@ proc fit::run {header netlist cell folder divide codes fclk vdd} {
     set sequence [fitlib::sequence $seed $samples $amplitude $codes $vref $a0]
     set u [dict get $sequence u]
     set d [dict get $sequence d]
-    set name fit_[expr {$codes ? "codes" : "input"}]_$divide
+    set name fit_[expr {$codes ? "codes" : "input"}]_$divide[expr {$seed == 1 ? "" : "_seed$seed"}]
 
     # The first operating point starts from the one that an earlier run of
     # the same corner left beside this run's folder, because source stepping

@@ -149,13 +149,13 @@ Every bench runs on the integrator extracted by Magic with wiring capacitance, w
      - Clocks frozen in phase 1 (clk high) and in phase 2 (clk low) with code 0. The loop is broken at the OTA's input gates with Tian probes driven in antiphase, and the CMFB loop at the gates of the OTA's load devices on ctrl. The summing nodes and ctrl reach DC through 1 GH inductors from bench servos. Phase 2 is swept over -0.5 V to +0.5 V in 0.1 V steps, phase 1 at -0.5 V, 0 and +0.5 V. Every row takes the worse phase.
    * - fit
      - benches/fit.tcl
-     - The block is driven as in the modulator: vrefp, vrefn, vcm and vcmi through 100 ohm, each input leg through 100 ohm with 20 fF, clk from 100 ps edges through sg13g2_buf_4, dacp and dacn through sg13g2_buf_1, and 50 fF on phi1 and phi2. The buffers have their own supply. The operating point is found with the servos, then the clocked run starts from it with every node given as .ic. After two cycles, 17 samples at the end of each phase 2 are fitted to v[n] = p v[n-1] + a u[n-1] + b u[n-2] + c over 16 transitions, and the gain error is taken from a + b. The run fails on a sample beyond 0.5 V, an output common mode that moved by more than 10 mV before the first sample, or a summing-node common mode more than 10 mV from vcmi.
+     - The block is driven as in the modulator: vrefp, vrefn, vcm and vcmi through 100 ohm, each input leg through 100 ohm with 20 fF, clk from 100 ps edges through sg13g2_buf_4, dacp and dacn through sg13g2_buf_1, and 50 fF on phi1 and phi2. The buffers have their own supply. The operating point is found with the servos, then the clocked run starts from it with every node given as .ic. After two cycles of zero input, 17 samples at the end of each phase 2 are fitted to v[n] = p v[n-1] + a u[n-1] + b u[n-2] + c over 16 transitions, and the gain error is taken from a + b. The run fails on a sample beyond 0.5 V, an output common mode that moved by more than 10 mV in the first two cycles, or a summing-node common mode more than 10 mV from vcmi at the end of the second cycle.
    * - fitcode
      - benches/fit.tcl -codes 1
      - As fit, with a pseudorandom tri-level code in pairs and a code term in the fit; feedback_ratio is -g/(a Vref).
    * - agree
      - benches/agree.tcl
-     - At tt: the phase-2 swing sweep of the loop bench, the charge-transfer ratio a_ext = C1/C2 and the feedback factor from two AC transfers in phase 2 with code +1, and a fit at fclk/10. The fit's errors are compared with the finite-gain errors that the loop gain and the capacitances predict.
+     - At tt: the phase-2 swing sweep of the loop bench, the charge-transfer ratio a_ext = C1/C2 and the feedback factor from two AC transfers at 1 MHz in phase 2 with code +1, and the fit bench's run at fclk/10 with its fit starting after 40 cycles of zero input, once the output common mode has settled, for two input draws (seed 1, the fit bench's own, and seed 2). Each fit's errors are compared with the finite-gain errors that the loop gain and the capacitances predict.
    * - startup
      - benches/startup.tcl
      - At tt: 50 clocked cycles with zero input from outputs and ctrl at 0 V, and from both at vdd. The two final output common modes must agree within 10 mV.
@@ -282,7 +282,7 @@ The 40 mismatch samples at tt give the figures below. The gain-error row takes m
 5.2 Agreement
 -------------
 
-The agreement bench at tt gives the figures below. Both rows are met.
+The agreement bench at tt gives the figures below (``signoff sim signoff/integrator.toml agree --corner tt``, at the commit that adds this text). Its fits start after 40 cycles of zero input, once the output common mode has settled. The gain row of seed 2 fails at 1.78 against 1.5. The rows of seed 1 are met at 1.44 and 1.48, the pole row 0.015 inside its limit.
 
 .. list-table::
    :header-rows: 1
@@ -291,16 +291,24 @@ The agreement bench at tt gives the figures below. Both rows are met.
      - Fit at fclk/10
      - Prediction from T_eff and capacitances
      - Ratio (0.67 to 1.5)
-   * - gain error against a_ext
-     - -0.0360 %
+   * - gain error against a_ext, seed 1
+     - -0.0437 %
      - -0.0304 %
-     - 1.19
-   * - pole error 1-p
-     - 0.0060 %
+     - 1.44
+   * - pole error 1-p, seed 1
+     - 0.0132 %
      - 0.0089 %
-     - 0.68
+     - 1.48
+   * - gain error against a_ext, seed 2
+     - -0.0551 %
+     - -0.0309 %
+     - 1.78, failed
+   * - pole error 1-p, seed 2
+     - 0.0134 %
+     - 0.0090 %
+     - 1.49
 
-T_eff is 70.3 dB, the feedback factor 0.584 and a_ext 0.49999 (-0.003 % from the drawn 0.5). The gain error beyond the finite-gain part and the pole error's shortfall are of the size of the top-plate switches' charge, which case E1 reduced but did not remove. The pole ratio lies close to its lower limit and moves with small changes of the phase-2 timing, so a change to the clock generator or the top-plate switches must be checked against it.
+T_eff is 70.3 dB for seed 1 and 70.2 dB for seed 2, the feedback factor 0.584 and a_ext 0.49999 (-0.003 % from the drawn 0.5). Both fitted errors exceed the finite-gain prediction by about half of it.
 
 5.3 Start-up and stretch rows
 -----------------------------

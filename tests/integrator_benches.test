@@ -86,6 +86,48 @@ test mean-empty {an empty span fails} -body {
 } -returnCodes error -match glob -result {empty span*}
 
 #------------------------------------------------------------------------------
+# Sampling
+#------------------------------------------------------------------------------
+
+# A waveform of unit period whose output common mode (column 2) rises by
+# 1 per period and whose vd (column 1) is 10 times the time
+proc ramp_wave {periods} {
+    set rows {}
+    for {set i 0} {$i <= 100*$periods} {incr i} {
+        set t [expr {$i/100.0}]
+        lappend rows [list $t [expr {10.0*$t}] $t 0.25 0.0 1e-3]
+    }
+    return $rows
+}
+
+proc with_cycles {warmup check samples script} {
+    set saved [list $fit::warmup $fit::check $fit::samples]
+    lassign [list $warmup $check $samples] fit::warmup fit::check fit::samples
+    set status [catch {uplevel 1 $script} result options]
+    lassign $saved fit::warmup fit::check fit::samples
+    return -options $options $result
+}
+
+# By hand: samples 0.002 periods before the ends of cycles 5, 6 and 7, the
+# rule's common mode before the end of cycle 2 and the fitted one before
+# the end of cycle 5
+test sample-cycles {samples after warmup, the rules at cycle check} -body {
+    with_cycles 5 2 3 {
+        set s [fit::sample [ramp_wave 8] 1.0]
+    }
+    list [lmap x [dict get $s v] {format %.3f $x}] [format %.3f [dict get $s out_cm]] \
+        [format %.3f [dict get $s out_cm_fitted]] [format %.3f [dict get $s out_cm_start]]
+} -result {{49.980 59.980 69.980} 1.998 4.998 0.000}
+
+test sample-check-late {rules read after the first sample fail} -body {
+    with_cycles 2 3 3 { fit::sample [ramp_wave 8] 1.0 }
+} -returnCodes error -match glob -result {the bench rules at cycle 3 come after the first sample at cycle 2}
+
+test sample-short {samples past the end of the waveform fail} -body {
+    with_cycles 5 2 3 { fit::sample [ramp_wave 6] 1.0 }
+} -returnCodes error -match glob -result {time * lies outside the waveform}
+
+#------------------------------------------------------------------------------
 # Bench rules
 #------------------------------------------------------------------------------
 
@@ -94,7 +136,7 @@ proc sampled {args} {
     set sequence [fitlib::sequence 3 17 0.3]
     set u [dict get $sequence u]
     set v [lrange [dict get $sequence trajectory] 0 end-1]
-    set out [dict create v $v u $u out_cm_start 0.6 out_cm 0.6 sum_cm 0.25 idd 1.9e-3]
+    set out [dict create v $v u $u out_cm_start 0.6 out_cm 0.6 sum_cm 0.25 out_cm_fitted 0.6 idd 1.9e-3]
     foreach {key value} $args { dict set out $key $value }
     return $out
 }
@@ -134,7 +176,7 @@ test rules-codes {the code run reports the feedback ratio of an ideal integrator
     set u [dict get $sequence u]
     set d [dict get $sequence d]
     set v [lrange [dict get $sequence trajectory] 0 end-1]
-    set data [dict create v $v u $u out_cm_start 0.6 out_cm 0.6 sum_cm 0.25 idd 1.9e-3]
+    set data [dict create v $v u $u out_cm_start 0.6 out_cm 0.6 sum_cm 0.25 out_cm_fitted 0.6 idd 1.9e-3]
     set figures [fit::figures $data $d 1.2]
     list [near [dict get $figures feedback_ratio] 1.0 1e-9] [expr {[dict get $figures feedback_error_pct] < 1e-6}]
 } -result {1 1}
@@ -325,6 +367,33 @@ test charge-sign {a transfer of the wrong sign fails} -body {
 test charge-garbled {a log without a transfer fails} -body {
     charge_with {0.30 nan} {0.60 0.62}
 } -returnCodes error -match glob -result {value of tn is not a number*}
+
+#------------------------------------------------------------------------------
+# Settled fit of the agreement bench
+#------------------------------------------------------------------------------
+
+# fit::run is replaced by one that reports the settings it ran with, or fails
+proc settled_with {fails} {
+    set ::stub_fails $fails
+    rename ::fit::run ::fit::run_real
+    proc ::fit::run {header netlist cell folder divide codes fclk vdd} {
+        if {$::stub_fails} { error "stub run failed" }
+        return [list $fit::warmup $fit::seed $fit::tolerance $divide $codes]
+    }
+    set before [list $fit::warmup $fit::seed $fit::tolerance]
+    set status [catch {agree::settled_fit h n integrator $::scratch 5e7 1.2 2} result]
+    rename ::fit::run {}
+    rename ::fit::run_real ::fit::run
+    return [list $status $result [expr {[list $fit::warmup $fit::seed $fit::tolerance] eq $before}]]
+}
+
+test settled-fit-settings {the run starts after settle cycles with the draw asked for} -body {
+    settled_with 0
+} -result [list 0 [list $agree::settle 2 {reltol=1e-4 trtol=7} 10 0] 1]
+
+test settled-fit-restores {a failed run fails and leaves the fit bench's settings as they were} -body {
+    settled_with 1
+} -result {1 {stub run failed} 1}
 
 #------------------------------------------------------------------------------
 # Fit deck

@@ -12,7 +12,7 @@ The blocks built so far are listed below, each with its datasheet.
 
 | block              | state                                                                                          | datasheet          |
 |--------------------|------------------------------------------------------------------------------------------------|--------------------|
-| integrator         | laid out whole, clean in DRC and LVS; every binding row met after extraction at the four corners, own row feedback_gain missed at ss_cold | doc/integrator.rst |
+| integrator         | laid out whole, clean in DRC and LVS; after extraction the agreement row of input draw 2 fails at tt (gain 1.78 against 1.5) and own row feedback_gain at ss_cold; every other binding row met at the four corners | doc/integrator.rst |
 | OTA                | clean in DRC and LVS, every own row met after extraction in both phases' networks but the headroom at ss_cold | doc/ota.rst        |
 | clock generator    | clean in DRC and LVS, timing and decode rows met at 50 MHz and 100 MHz                         | doc/clkgen.rst     |
 | CMFB               | clean in DRC and LVS, replica offset row met                                                   | doc/cmfb.rst       |
