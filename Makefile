@@ -113,7 +113,7 @@ build/mag/%.mag: cells/%/layout.tcl $(LIBRARY) $$(wildcard cells/$$*/sizes.*)
 	fi
 
 # A block is rebuilt when a cell that it places changes
-build/mag/integrator.mag: $(patsubst %,build/mag/%.mag,ota caparray clkgen cmfb prim_tgate prim_nswitch prim_nswitch_s)
+build/mag/integrator.mag: $(patsubst %,build/mag/%.mag,ota caparray clkgen cmfb prim_tgate prim_nswitch_s prim_nswitch_m)
 build/mag/quantizer.mag: build/mag/comparator.mag
 
 #------------------------------------------------------------------------------

@@ -11,7 +11,16 @@ unset benches
 namespace eval agree {
     # the fit runs here with settling complete
     variable divide    10
-    variable frequency 1e6
+
+    # Frequency of the charge transfers. On the extracted integrator at tt,
+    # a_ext of each side lies within 5e-6 of the ratio summed from the
+    # extracted capacitances between its C1 and C2 nets at every frequency
+    # from 10 Hz to 10 kHz, and 0.012 % above it at 1 MHz: the outputs are
+    # held, so the OTA's first-stage outputs follow them through the
+    # Miller capacitors and reach the summing nodes through the input
+    # devices. In the clocked integrator those nodes move by the output
+    # over the second-stage gain.
+    variable frequency 1e4
 
     # The fit starts after this many cycles of zero input. From the servoed
     # operating point the SC-CMFB moves the output common mode by some

@@ -42,7 +42,7 @@ The gates are built from 1 um NMOS and 2 um PMOS fingers at 0.13 um, and the dri
 2. Pins
 =======
 
-The clock generator has the pins below, in the order of its subcircuit. The loads are those that the sizes and the figures of section 4 assume, each with about 20 fF of wiring. A transmission gate (TG) is an sg13_lv_nmos of 100 um / 0.13 um on the gate and an sg13_lv_pmos of 160 um / 0.13 um on its complement. An NMOS switch (NSW) is an sg13_lv_nmos of 40 um / 0.13 um on the gate with two dummies of 20 um / 0.13 um on the complement. The CMFB switches of one phase are taken as 10 um of NMOS gate on the gate and 20 um of PMOS gate on the complement.
+The clock generator has the pins below, in the order of its subcircuit. The loads are those that the sizes and the figures of section 4 assume, each with about 20 fF of wiring. A transmission gate (TG) is an sg13_lv_nmos of 100 um / 0.13 um on the gate and an sg13_lv_pmos of 160 um / 0.13 um on its complement. An NMOS switch (NSW) is an sg13_lv_nmos of 40 um / 0.13 um on the gate with two dummies of 20 um / 0.13 um on the complement. The integrator's top-plate switches are smaller (5 um on p1e and 10 um on p2e), so these loads are heavier than the block's. The CMFB switches of one phase are taken as 10 um of NMOS gate on the gate and 20 um of PMOS gate on the complement.
 
 .. list-table::
    :header-rows: 1

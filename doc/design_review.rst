@@ -182,7 +182,7 @@ The cases below were found while the integrator was built and measured. Each is 
      - With the phase-1 top-plate switch at the full 40 um, the part of its channel charge that reaches the top plate at turn-off follows the input switch's signal-dependent resistance. The schematic integrator lost 0.13 % of gain beyond its finite-gain error, and the agreement ratio of the gain error read 5.3.
      - high
      - The phase-1 top-plate switch is a separate cell of 5 um (prim_nswitch_s). At 10 um the ratio read 1.9, at 5 um 1.49 on the schematic.
-     - Rows gain_error_agreement at tt (1.44 on the extracted integrator) and gain_error_agreement_seed2 (1.78, failed).
+     - Rows gain_error_agreement at tt (1.00 on the extracted integrator) and gain_error_agreement_seed2 (1.30).
    * - E2
      - Magic's one card per finger made the extracted integrator run four times slower, and merging each device into one card with ng fingers dropped the gate-end overlap of all but one finger pair (14 fF less Cgd on the second-stage device, about 2 degrees of phase margin at ff).
      - medium
@@ -208,3 +208,8 @@ The cases below were found while the integrator was built and measured. Each is 
      - high
      - Their n-wells sit on vcm, which gives 270 ohm.
      - Rows gain_error and gain_error_ss_cold.
+   * - E7
+     - At 40 um the phase-2 top-plate switch's turn-off charge split with the OTA's output, so 1-p read 1.5 times the finite-gain prediction at tt.
+     - medium
+     - prim_nswitch_m, 10 um.
+     - Rows pole_error_agreement and pole_error_agreement_seed2.

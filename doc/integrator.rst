@@ -44,10 +44,10 @@ The block holds the cells listed below, each with its own datasheet or primitive
      - prim_nswitch_s
      - top plates to vcmi in the early phase 1, NMOS 5 um / 0.13 um with half-size dummies
    * - xt2p, xt2n
-     - prim_nswitch
-     - top plates to the summing nodes in the early phase 2, NMOS 40 um / 0.13 um with half-size dummies
+     - prim_nswitch_m
+     - top plates to the summing nodes in the early phase 2, NMOS 10 um / 0.13 um with half-size dummies
 
-The phase-1 top-plate switch is an eighth of the phase-2 one. When it opens, part of its channel charge reaches the top plate through C1 and the input switch, whose resistance follows the input, and at the full size this cost 0.13 % of gain beyond the finite-gain error (design review case E1).
+Both top-plate switches are far smaller than the 40 um of prim_nswitch, because each one's channel charge at turn-off costs accuracy. When the phase-1 switch opens, part of its charge reaches the top plate through C1 and the input switch, whose resistance follows the input; at 40 um this cost 0.13 % of gain beyond the finite-gain error (design review case E1). When the phase-2 switch opens, the share of its charge that stays on the summing node follows the OTA's output; at 40 um the extracted integrator lost 0.0044 % of its state in every cycle beyond the finite-gain loss at tt, half as much again as that loss (case E7). With the device scaled to 5 um in the extracted netlist, the switch's resistance in phase 2 raised the gain error at ss to 0.45 %.
 
 The input and code-0 switches work within 0.25 V of mid-supply, where both devices of a transmission gate are close to threshold at ss, 1.08 V and -40 C. With its n-well on vdd the gate reaches 794 ohm there, too much for the C1 bottom plates to settle to vcm within phase 2. The n-wells of these four gates are therefore tied to vcm, which removes the PMOS body effect and gives 270 ohm at the same corner (doc/primitives.rst, section 6). A bottom plate at vrefp forward-biases the junction on its side by 0.25 V, which conducts under 5 nA at every corner. The reference switches never work at mid-supply and keep their n-wells on vdd.
 
@@ -127,7 +127,7 @@ The pins are listed below. The references, vcm, vcmi and the bias current come f
 3. Layout
 =========
 
-cells/integrator/layout.tcl places the built subcells and wires them, reading every pin from the subcells' built views. The array sits at the top centre with the four top-plate switches mirrored below it, the OTA under them, a bank of four transmission gates on each side of the OTA, and the CMFB and the clock generator at the bottom. Every clock runs on its own 0.8 um track up both edges, and a vss shield runs down the axis between the summing nodes. The n-well rings of the input and code-0 gates run on Metal1 to the vcm lane beside their bank, and those of the reference gates to the vdd rail at the edge. The block measures 157.5 um by 313.9 um (49,446 um2), so the area stretch row of 30,000 um2 is missed, and the subcells alone take about 31,100 um2.
+cells/integrator/layout.tcl places the built subcells and wires them, reading every pin from the subcells' built views. The array sits at the top centre with the four top-plate switches mirrored below it, the OTA under them, a bank of four transmission gates on each side of the OTA, and the CMFB and the clock generator at the bottom. Every clock runs on its own 0.8 um track up both edges, and a vss shield runs down the axis between the summing nodes. The n-well rings of the input and code-0 gates run on Metal1 to the vcm lane beside their bank, and those of the reference gates to the vdd rail at the edge. The block measures 157.5 um by 311.4 um (49,053 um2), so the area stretch row of 30,000 um2 is missed, and the subcells alone take about 31,100 um2.
 
 Every port is labelled at the cell edge, and the inner nets sump, sumn, t1p, t1n, c1p, c1n, ctrl and vbcm are labelled in the top cell for the benches. lef/integrator.lef is the abstract that lef/write_lef.tcl writes with Magic, every wire but the pins under obstructions, and signoff holds the committed copy equal to the built one.
 
@@ -155,7 +155,7 @@ Every bench runs on the integrator extracted by Magic with wiring capacitance, w
      - As fit, with a pseudorandom tri-level code in pairs and a code term in the fit; feedback_ratio is -g/(a Vref).
    * - agree
      - benches/agree.tcl
-     - At tt: the phase-2 swing sweep of the loop bench, the charge-transfer ratio a_ext = C1/C2 and the feedback factor from two AC transfers at 1 MHz in phase 2 with code +1, and the fit bench's run at fclk/10 with its fit starting after 40 cycles of zero input, once the output common mode has settled, for two input draws (seed 1, the fit bench's own, and seed 2). Each fit's errors are compared with the finite-gain errors that the loop gain and the capacitances predict.
+     - At tt: the phase-2 swing sweep of the loop bench, the charge-transfer ratio a_ext = C1/C2 and the feedback factor from two AC transfers at 10 kHz in phase 2 with code +1, and the fit bench's run at fclk/10 with its fit starting after 40 cycles of zero input, once the output common mode has settled, for two input draws (seed 1, the fit bench's own, and seed 2). Each fit's errors are compared with the finite-gain errors that the loop gain and the capacitances predict.
    * - startup
      - benches/startup.tcl
      - At tt: 50 clocked cycles with zero input from outputs and ctrl at 0 V, and from both at vdd. The two final output common modes must agree within 10 mV.
@@ -173,7 +173,7 @@ The fit's time step control (reltol 5e-4, trtol 40) moved a + b by 4e-6 and p by
 5.1 Sign-off
 ------------
 
-The figures below come from ``signoff run signoff/integrator.toml`` on the extracted integrator, at the four corners of the specification, at the commit that adds this text. The run ended in SIGNOFF OPEN, with feedback_gain and the OTA's headroom at ss_cold on the pending list. The kit's DRC deck, LVS with pins and sizes, extraction and the LEF check pass on the integrator and its own cells. The corner ss_cold is ss at 1.08 V and -40 C, with res and cap wcs.
+The figures below come from ``signoff run signoff/integrator.toml`` on the extracted integrator, at the four corners of the specification, at the commit that adds this text. The run ended in SIGNOFF OPEN, with feedback_gain and the OTA's headroom at ss_cold on the pending list, and took 11.5 minutes at -j 6. The kit's DRC deck, LVS with pins and sizes, extraction and the LEF check pass on the integrator and its own cells. The corner ss_cold is ss at 1.08 V and -40 C, with res and cap wcs.
 
 .. list-table::
    :header-rows: 1
@@ -186,64 +186,64 @@ The figures below come from ``signoff run signoff/integrator.toml`` on the extra
      - ss_cold
    * - dc_loop_gain (1 kHz, worse phase)
      - at least 60 dB
-     - 70.5 dB
-     - 67.5 dB
-     - 72.4 dB
-     - 70.3 dB
+     - 70.9 dB
+     - 67.7 dB
+     - 73.9 dB
+     - 70.6 dB
    * - phase_margin (worse phase)
      - at least 60 deg
-     - 71.2 deg
-     - 76.6 deg
-     - 64.3 deg
-     - 74.4 deg
+     - 70.7 deg
+     - 76.3 deg
+     - 63.4 deg
+     - 73.5 deg
    * - phase_margin_ff (own, the same row at ff alone)
      - at least 60 deg
      -
      -
-     - 64.3 deg
+     - 63.4 deg
      -
    * - swing_loop_gain (-0.5 V to +0.5 V)
      - at least 54 dB
+     - 69.6 dB
+     - 65.2 dB
+     - 73.1 dB
      - 69.2 dB
-     - 64.9 dB
-     - 71.5 dB
-     - 68.9 dB
    * - pole_error (1-p)
      - at most 0.1 %
-     - 0.0019 %
-     - -0.0041 %
-     - -0.0067 %
-     - -0.0092 %
+     - -0.0030 %
+     - -0.0068 %
+     - -0.0118 %
+     - -0.0123 %
    * - pole_error_low (own)
      - at least -0.1 %
-     - 0.0019 %
-     - -0.0041 %
-     - -0.0067 %
-     - -0.0092 %
+     - -0.0030 %
+     - -0.0068 %
+     - -0.0118 %
+     - -0.0123 %
    * - gain_error, abs((a + b)/a0 - 1)
      - at most 0.5 %
-     - 0.036 %
-     - 0.243 %
-     - 0.013 %
-     - 0.153 %
+     - 0.034 %
+     - 0.312 %
+     - 0.005 %
+     - 0.237 %
    * - gain_error_ss_cold (own, the same row at ss_cold alone)
      - at most 0.5 %
      -
      -
      -
-     - 0.153 %
+     - 0.237 %
    * - supply_current
      - at most 2.5 mA
+     - 2.07 mA
+     - 2.05 mA
      - 2.08 mA
-     - 2.06 mA
-     - 2.10 mA
-     - 1.82 mA
+     - 1.81 mA
    * - feedback_gain (own)
      - at most 0.1 %
-     - 0.005 %
-     - 0.007 %
-     - 0.003 %
-     - 0.285 %, missed
+     - 0.006 %
+     - 0.017 %
+     - 0.002 %
+     - 0.295 %, missed
    * - cmfb_sign and loop_sign (own)
      - negative feedback
      - yes
@@ -252,14 +252,14 @@ The figures below come from ``signoff run signoff/integrator.toml`` on the extra
      - yes
    * - cmfb_phase_margin (own)
      - at least 45 deg
-     - 97.5 deg
-     - 97.0 deg
-     - 96.2 deg
-     - 92.2 deg
+     - 97.3 deg
+     - 96.7 deg
+     - 96.0 deg
+     - 91.9 deg
 
-The worse phase is phase 1 for the phase margin at every corner (phase 2 gives 76.1 deg, 80.2 deg, 71.7 deg and 84.5 deg) and phase 2 for the gain. The crossover is 219 MHz in phase 1 and 130 MHz in phase 2 at tt, 102 MHz in phase 2 at ss and 135 MHz at ss_cold.
+The worse phase is phase 1 for the phase margin at every corner (phase 2 gives 77.2 deg, 82.1 deg, 72.4 deg and 86.8 deg) and phase 2 for the gain. The crossover is 229 MHz in phase 1 and 136 MHz in phase 2 at tt, 106 MHz in phase 2 at ss and 143 MHz at ss_cold.
 
-The fit's residue is 9 uV rms at tt, 17 uV at ss, 11 uV at ff and 50 uV at ss_cold. The feedback gain of the fit with codes misses at ss_cold, where the fit's residue is 0.88 mV, because the code steps make the OTA slew (cases D2 and E4); at ss the residue is 1.7 mV, so its 0.007 % there rests on a poor fit.
+The fit's residue is 10 uV rms at tt, 17 uV at ss, 16 uV at ff and 54 uV at ss_cold. The feedback gain of the fit with codes misses at ss_cold, where the fit's residue is 0.99 mV, because the code steps make the OTA slew (cases D2 and E4); at ss the residue is 1.8 mV, so its 0.017 % there rests on a poor fit.
 
 The 40 mismatch samples at tt give the figures below. The gain-error row takes mean plus three sigma of the absolute value.
 
@@ -271,18 +271,18 @@ The 40 mismatch samples at tt give the figures below. The gain-error row takes m
      - Result
    * - pole_error_mc, every sample
      - at most 0.1 %
-     - -0.0031 % to 0.0067 % (mean 0.0022 %, sigma 0.0019 %)
+     - -0.0083 % to 0.0002 % (mean -0.0032 %, sigma 0.0018 %)
    * - pole_error_low_mc, every sample
      - at least -0.1 %
-     - -0.0031 % least
+     - -0.0083 % least
    * - gain_error_mc, mean plus 3 sigma
      - at most 0.5 %
-     - 0.147 % (signed gain error -0.042 % mean, 0.042 % sigma)
+     - 0.133 % (signed gain error -0.042 % mean, 0.036 % sigma)
 
 5.2 Agreement
 -------------
 
-The agreement bench at tt gives the figures below (``signoff sim signoff/integrator.toml agree --corner tt``, at the commit that adds this text). Its fits start after 40 cycles of zero input, once the output common mode has settled. The gain row of seed 2 fails at 1.78 against 1.5. The rows of seed 1 are met at 1.44 and 1.48, the pole row 0.015 inside its limit.
+The agreement bench at tt gives the figures below, from the sign-off run above. Its fits start after 40 cycles of zero input, once the output common mode has settled, and its charge transfers run at 10 kHz. All four rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -292,28 +292,28 @@ The agreement bench at tt gives the figures below (``signoff sim signoff/integra
      - Prediction from T_eff and capacitances
      - Ratio (0.67 to 1.5)
    * - gain error against a_ext, seed 1
-     - -0.0437 %
-     - -0.0304 %
-     - 1.44
+     - -0.0290 %
+     - -0.0291 %
+     - 1.00
    * - pole error 1-p, seed 1
-     - 0.0132 %
-     - 0.0089 %
-     - 1.48
+     - 0.0085 %
+     - 0.0086 %
+     - 0.99
    * - gain error against a_ext, seed 2
-     - -0.0551 %
-     - -0.0309 %
-     - 1.78, failed
+     - -0.0385 %
+     - -0.0296 %
+     - 1.30
    * - pole error 1-p, seed 2
-     - 0.0134 %
-     - 0.0090 %
-     - 1.49
+     - 0.0107 %
+     - 0.0087 %
+     - 1.23
 
-T_eff is 70.3 dB for seed 1 and 70.2 dB for seed 2, the feedback factor 0.584 and a_ext 0.49999 (-0.003 % from the drawn 0.5). Both fitted errors exceed the finite-gain prediction by about half of it.
+T_eff is 70.7 dB for seed 1 and 70.6 dB for seed 2, the feedback factor 0.587 and a_ext 0.49992 (-0.015 % from the drawn 0.5); the extracted capacitances between the C1 and C2 nets, summed from the netlist, give 0.49987 on the p side and 0.49998 on the n side, as the bench does to 5e-6. Seed 2's fit leaves 5.8 uV rms of residue against seed 1's 3.9 uV.
 
 5.3 Start-up and stretch rows
 -----------------------------
 
-From outputs and ctrl at 0 V and from both at vdd, the output common mode ends 20.61 mV and 20.60 mV above vcm after 50 cycles at tt (row startup_cm, 0.010 mV apart). From ctrl at vdd the CMFB needs about 40 cycles, because each phase 2 moves ctrl by Cs over the 2 pF of the load gates. The settled common mode lies 20 mV above vcm because the CMFB switches' charge and the replica offset of case E3 move its equilibrium.
+From outputs and ctrl at 0 V and from both at vdd, the output common mode ends 21.25 mV and 21.24 mV above vcm after 50 cycles at tt (row startup_cm, 0.011 mV apart). From ctrl at vdd the CMFB needs about 40 cycles, because each phase 2 moves ctrl by Cs over the 2 pF of the load gates. The settled common mode lies 20 mV above vcm because the CMFB switches' charge and the replica offset of case E3 move its equilibrium.
 
 The stretch rows read as listed below.
 
@@ -325,18 +325,18 @@ The stretch rows read as listed below.
      - Result
    * - gain_error_100mhz
      - at most 0.5 %
-     - 1.24 % (tt), 24.7 % (ss), 0.19 % (ff), 28.1 % (ss_cold)
+     - 1.45 % (tt), 24.9 % (ss), 0.20 % (ff), 28.7 % (ss_cold)
    * - area
      - under 30,000 um2
-     - 49,446 um2
+     - 49,053 um2
    * - psrr (1 MHz, worse phase)
      - at least 60 dB
-     - 60.2 dB (tt), 62.0 dB (ss), 60.0 dB (ff), 62.2 dB (ss_cold)
+     - 61.1 dB (tt), 61.1 dB (ss), 61.5 dB (ff), 59.1 dB (ss_cold), missed at ss_cold in phase 2
    * - ktc_noise_agreement
      -
      - no bench yet
 
-The integrator's a + b = 0.49982 and p = 0.99998 at tt are read from the report by the MASH model (doc/model.rst), which then loses 0.07 dB of SQNR without correction (``python3 model/mash.py --report`` on the run's report.json).
+The integrator's a + b = 0.49983 and p = 1.00003 at tt are read from the report by the MASH model (doc/model.rst), whose SQNR without correction then lies 0.004 dB above the ideal one (``python3 model/mash.py --report`` on the run's report.json).
 
 5.4 Faults
 ----------
@@ -351,7 +351,7 @@ The planted faults of this configuration are caught as listed below.
      - Caught by
    * - stage2_half_loop
      - second-stage input devices halved
-     - phase_margin_ff (phase_margin at ff alone), 53.5 deg
+     - phase_margin_ff (phase_margin at ff alone), 53.1 deg
    * - stage2_half
      - the same patch
      - the OTA's ota_phase_margin, 57.8 deg at ff
@@ -377,19 +377,19 @@ The benches' run times on the shared eight-core machine during the sign-off run 
      - Seconds per run
    * - fit (4 corners, 40 samples, 4 at 100 MHz)
      - 48
-     - 36 to 62
+     - 15 to 53
    * - fitcode
      - 4
-     - about 60
+     - 32 to 38
    * - loop
      - 4
-     - 110 to 150
+     - 40 to 67
    * - agree
      - 1
-     - about 220
+     - about 410
    * - startup
      - 1
-     - about 240
+     - about 100
    * - psrr
      - 4
-     - about 25
+     - 16 to 21

@@ -58,7 +58,7 @@ The primitives and the pins of their test cells are listed below.
      - A B
      - one size
 
-The integrator places prim_tgate, prim_nswitch and caparray, which were not changed. prim_tgate and caparray are the middle sizes of their primitives. Each test cell has a SPICE netlist as its schematic (cells/NAME/NAME.spice), with one instance per device and one per capacitor unit.
+The integrator places prim_tgate and caparray, the middle sizes of their primitives, which were not changed. Its top-plate switches are smaller NMOS switches of the same kind, prim_nswitch_s (5 um) and prim_nswitch_m (10 um), which sign off with the integrator (doc/integrator.rst). Each test cell has a SPICE netlist as its schematic (cells/NAME/NAME.spice), with one instance per device and one per capacitor unit.
 
 3. Sizes
 ========
@@ -274,9 +274,9 @@ In caparray_l the outer columns hold C2N alone, so that sumn joins its units alo
 5. Switch sizing
 ================
 
-The switches are sized so that the two switches in the phase-2 path add at most about 0.25 ns to the charge transfer of C1 (0.91 pF) at ss, well below the OTA loop's settling time constant of about 1.2 ns at ss. benches/switch_size.tcl sweeps the on-resistance over the input range at every corner and picks the fewest fingers of 5 um by 0.13 um that meet 95 % of each limit. The transmission gate must stay under 150 ohm from 0.1 V to vdd - 0.1 V, and its worst point lies near mid-rail, where both devices are barely on at ss. The NMOS top-plate switch works near vcmi (0.25 V) and must stay under 124 ohm from 0.15 V to 0.4 V, so that both switches at their limits still give 0.25 ns. Its dummies take back most of the channel charge at turn-off.
+The switches are sized so that the two switches in the phase-2 path add at most about 0.25 ns to the charge transfer of C1 (0.91 pF) at ss, well below the OTA loop's settling time constant of about 1.2 ns at ss. benches/switch_size.tcl sweeps the on-resistance over the input range at every corner and picks the fewest fingers of 5 um by 0.13 um that meet 95 % of each limit. The transmission gate must stay under 150 ohm from 0.1 V to vdd - 0.1 V, and its worst point lies near mid-rail, where both devices are barely on at ss. The NMOS top-plate switch works near vcmi (0.25 V) and must stay under 124 ohm from 0.15 V to 0.4 V, so that both switches at their limits still give 0.25 ns. Its dummies take back most of the channel charge at turn-off. The integrator no longer places it: its phase-2 top-plate switch is prim_nswitch_m, a quarter of prim_nswitch, because at 40 um the share of the channel charge that stays on the summing node followed the OTA's output. Its resistance is about four times that of prim_nswitch, outside this budget, and the integrator's fit rows at 50 MHz stand for the settling instead (doc/integrator.rst).
 
-The switch benches hold the integrator's sizes, prim_tgate and prim_nswitch. The small and large transmission gates halve and double both widths, and their on-resistance was not simulated.
+The switch benches hold prim_tgate and prim_nswitch. The small and large transmission gates halve and double both widths, and their on-resistance was not simulated.
 
 At ss, 1.08 V and -40 C both devices of the transmission gate are near threshold at mid-rail, and it reaches 794 ohm with its n-well on vdd (row tgate_ron_cold). The integrator's input and code-0 gates work within 0.25 V of vdd/2 and have their n-wells on vcm, which the bench switch_tgate_mid holds as prim_tgate with its n-well on vdd/2, swept from vdd/2 - 0.25 V to vdd/2 + 0.25 V. Without the PMOS body effect the gate reaches 270 ohm at that corner (stretch row tgate_ron_mid_cold). The 150 ohm limit holds for neither, so tgate_ron_cold stands on the pending list.
 

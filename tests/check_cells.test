@@ -46,7 +46,7 @@ foreach cell {
     prim_idpair_s   prim_idpair   prim_idpair_l
     prim_cmirror_s  prim_cmirror  prim_cmirror_l
     prim_tgate_s    prim_tgate    prim_tgate_l
-    prim_nswitch    ota
+    prim_nswitch    prim_nswitch_m  ota
 } {
     test ring-$cell "guard rings of $cell are closed" -body {
         check ring $cell

@@ -108,9 +108,9 @@ proc with_cycles {warmup check samples script} {
     return -options $options $result
 }
 
-# By hand: samples 0.002 periods before the ends of cycles 5, 6 and 7, the
-# rule's common mode before the end of cycle 2 and the fitted one before
-# the end of cycle 5
+# Worked out from the ramp: samples 0.002 periods before the ends of
+# cycles 5, 6 and 7, the rule's common mode before the end of cycle 2 and
+# the fitted one before the end of cycle 5
 test sample-cycles {samples after warmup, the rules at cycle check} -body {
     with_cycles 5 2 3 {
         set s [fit::sample [ramp_wave 8] 1.0]

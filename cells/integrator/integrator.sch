@@ -154,13 +154,13 @@ C {lab_pin.sym} -310 -100 0 1 {name=l120 lab=vcmi}
 C {lab_pin.sym} -350 -140 0 0 {name=l121 lab=p1e}
 C {lab_pin.sym} -360 -60 0 0 {name=l122 lab=p1eb}
 C {lab_pin.sym} -340 -60 0 1 {name=l123 lab=vss}
-C {prim_nswitch/prim_nswitch.sym} -600 50 0 0 {name=xt2p}
+C {prim_nswitch_m/prim_nswitch_m.sym} -600 50 0 0 {name=xt2p}
 C {lab_pin.sym} -640 50 0 0 {name=l124 lab=t1p}
 C {lab_pin.sym} -560 50 0 1 {name=l125 lab=sump}
 C {lab_pin.sym} -600 10 0 0 {name=l126 lab=p2e}
 C {lab_pin.sym} -610 90 0 0 {name=l127 lab=p2eb}
 C {lab_pin.sym} -590 90 0 1 {name=l128 lab=vss}
-C {prim_nswitch/prim_nswitch.sym} -350 50 0 0 {name=xt2n}
+C {prim_nswitch_m/prim_nswitch_m.sym} -350 50 0 0 {name=xt2n}
 C {lab_pin.sym} -390 50 0 0 {name=l129 lab=t1n}
 C {lab_pin.sym} -310 50 0 1 {name=l130 lab=sumn}
 C {lab_pin.sym} -350 10 0 0 {name=l131 lab=p2e}

@@ -39,8 +39,8 @@ namespace eval integrator {
 
     # Top-plate switches of each side, outer one first, and their cells
     variable switch_cells {
-        xt1p prim_nswitch_s  xt2p prim_nswitch
-        xt1n prim_nswitch_s  xt2n prim_nswitch
+        xt1p prim_nswitch_s  xt2p prim_nswitch_m
+        xt1n prim_nswitch_s  xt2n prim_nswitch_m
     }
     variable switches {
         p {xt1p {a t1p b vcmi clk p1e clkb p1eb}

@@ -4,7 +4,7 @@
 
 rivetcells is a library of matched layout primitives for IHP SG13G2, written as Magic Tcl generators, together with the blocks of a 2-0 MASH delta-sigma modulator that are built from them. Only the 1.2 V core devices are used (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd), simulated with the kit's cornerMOSlv.lib and cornerCAP.lib.
 
-The first block is the input integrator of the MASH first stage. It is a fully differential switched-capacitor integrator, clocked at 50 MHz with non-overlapping phases, around a two-stage Miller OTA with switched-capacitor common-mode feedback. C1 and C2 are drawn as one common-centroid array of cap_cmim units surrounded by dummies. Finite OTA gain and the C2/C1 ratio set the integrator's pole error (1-p) and gain error (a-a0)/a0, which leak first-stage quantization noise into the output. Both are held inside the specification after extraction at the four corners of the specification (tt; ss at 1.08 V and 85 C; ff at 1.32 V and -40 C; ss_cold, ss at 1.08 V and -40 C) and over a 40-sample Monte Carlo run at tt. At ss_cold the gain error is 0.153 % and 1-p is -0.0092 %, against 0.243 % and -0.0041 % at ss, from `signoff run signoff/integrator.toml` at the commit that adds this text. The input and code-0 switches work at mid-supply and have their n-wells on vcm, which keeps them conducting at ss_cold.
+The first block is the input integrator of the MASH first stage. It is a fully differential switched-capacitor integrator, clocked at 50 MHz with non-overlapping phases, around a two-stage Miller OTA with switched-capacitor common-mode feedback. C1 and C2 are drawn as one common-centroid array of cap_cmim units surrounded by dummies. Finite OTA gain and the C2/C1 ratio set the integrator's pole error (1-p) and gain error (a-a0)/a0, which leak first-stage quantization noise into the output. Both are held inside the specification after extraction at the four corners of the specification (tt; ss at 1.08 V and 85 C; ff at 1.32 V and -40 C; ss_cold, ss at 1.08 V and -40 C) and over a 40-sample Monte Carlo run at tt. At ss_cold the gain error is 0.237 % and 1-p is -0.0123 %, against 0.312 % and -0.0068 % at ss, from `signoff run signoff/integrator.toml` at the commit that adds this text. The input and code-0 switches work at mid-supply and have their n-wells on vcm, which keeps them conducting at ss_cold.
 
 The primitives are an interdigitated and a common-centroid differential pair, a cascode mirror, a unit-capacitor array with dummies, transmission-gate switches, and substrate and n-well guard rings. Each is generated at three sizes.
 
@@ -12,11 +12,11 @@ The blocks built so far are listed below, each with its datasheet.
 
 | block              | state                                                                                          | datasheet          |
 |--------------------|------------------------------------------------------------------------------------------------|--------------------|
-| integrator         | laid out whole, clean in DRC and LVS; after extraction the agreement row of input draw 2 fails at tt (gain 1.78 against 1.5) and own row feedback_gain at ss_cold; every other binding row met at the four corners | doc/integrator.rst |
+| integrator         | laid out whole, clean in DRC and LVS; every binding row met after extraction at the four corners, own row feedback_gain missed at ss_cold | doc/integrator.rst |
 | OTA                | clean in DRC and LVS, every own row met after extraction in both phases' networks but the headroom at ss_cold | doc/ota.rst        |
 | clock generator    | clean in DRC and LVS, timing and decode rows met at 50 MHz and 100 MHz                         | doc/clkgen.rst     |
 | CMFB               | clean in DRC and LVS, replica offset row met                                                   | doc/cmfb.rst       |
-| primitives         | 23 cells (seven primitives at three sizes and two integrator switches), SIGNOFF OPEN with tgate_ron_cold pending | doc/primitives.rst |
+| primitives         | 23 cells (seven primitives at three sizes, prim_nswitch and prim_capres), SIGNOFF OPEN with tgate_ron_cold pending | doc/primitives.rst |
 | MASH model and view | numpy model and OpenVAF Verilog-A integrator in agreement                                     | doc/model.rst      |
 | tri-level quantizer | two StrongARM comparators with rppd-divider thresholds and latches, SIGNOFF PASS; not yet run together with the integrator | doc/quantizer.rst  |
 
