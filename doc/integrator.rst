@@ -47,7 +47,7 @@ The block holds the cells listed below, each with its own datasheet or primitive
      - prim_nswitch_m
      - top plates to the summing nodes in the early phase 2, NMOS 10 um / 0.13 um with half-size dummies
 
-Both top-plate switches are far smaller than the 40 um of prim_nswitch, because each one's channel charge at turn-off costs accuracy. When the phase-1 switch opens, part of its charge reaches the top plate through C1 and the input switch, whose resistance follows the input; at 40 um this cost 0.13 % of gain beyond the finite-gain error (design review case E1). When the phase-2 switch opens, the share of its charge that stays on the summing node follows the OTA's output; at 40 um the extracted integrator lost 0.0044 % of its state in every cycle beyond the finite-gain loss at tt, half as much again as that loss (case E7). With the device scaled to 5 um in the extracted netlist, the switch's resistance in phase 2 raised the gain error at ss to 0.45 %.
+Both top-plate switches are far smaller than the 40 um of prim_nswitch, because each one's channel charge at turn-off costs accuracy. When the phase-1 switch opens, part of its charge reaches the top plate through C1 and the input switch, whose resistance follows the input; at 40 um this cost 0.13 % of gain beyond the finite-gain error (design review case E1). When the phase-2 switch opens, the share of its charge that stays on the summing node follows the OTA's output; at 40 um the extracted integrator lost 0.0044 % of its state in every cycle at tt on top of the finite-gain loss of about 0.009 % (case E7). With the device scaled to 5 um in the extracted netlist, the switch's resistance in phase 2 raised the gain error at ss to 0.45 %.
 
 The input and code-0 switches work within 0.25 V of mid-supply, where both devices of a transmission gate are close to threshold at ss, 1.08 V and -40 C. With its n-well on vdd the gate reaches 794 ohm there, too much for the C1 bottom plates to settle to vcm within phase 2. The n-wells of these four gates are therefore tied to vcm, which removes the PMOS body effect and gives 270 ohm at the same corner (doc/primitives.rst, section 6). A bottom plate at vrefp forward-biases the junction on its side by 0.25 V, which conducts under 5 nA at every corner. The reference switches never work at mid-supply and keep their n-wells on vdd.
 
